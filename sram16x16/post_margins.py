@@ -1,0 +1,79 @@
+"""Bit-cell margin figures from a bench run"""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from sram16x16 import margins
+
+
+def load_columns(folder, name, columns):
+    path = Path(folder) / name
+    if not path.is_file():
+        raise margins.MarginError(f"{path}: no such file, so the deck wrote no sweep")
+
+    # header line of vector names, then numbers
+    with path.open() as handle:
+        header = handle.readline().split()
+        try:
+            table = np.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise margins.MarginError(f"{path}: unreadable line ({error})") from None
+    if len(header) != columns or table.shape[1] != columns:
+        raise margins.MarginError(
+            f"{path}: {table.shape[1]} columns under header {header}, {columns} expected")
+
+    print(f"read {path.name}: {table.shape[0]} points of {' '.join(header[1:])}")
+    return table.T
+
+
+def butterfly(folder):
+    _, q_forced, qb_out = load_columns(folder, "butterfly_q.txt", 3)
+    _, qb_forced, q_out = load_columns(folder, "butterfly_qb.txt", 3)
+
+    upper_left, lower_right = margins.lobe_squares(q_forced, qb_out, qb_forced, q_out)
+    print(f"lobe squares: {1e3 * upper_left:.1f} mV with Q low, "
+          f"{1e3 * lower_right:.1f} mV with Q high")
+    print(f"rsnm_mv = {1e3 * min(upper_left, lower_right):.2f}")
+
+
+def write_trip(folder):
+    _, v_bl, v_q, v_qb = load_columns(folder, "write_trip.txt", 4)
+    print(f"wtv_mv = {1e3 * margins.write_trip_voltage(v_bl, v_q, v_qb):.2f}")
+
+
+def ncurve(folder):
+    _, v_read, i_read, qb_read = load_columns(folder, "ncurve_read.txt", 4)
+    _, v_write, i_write, qb_write = load_columns(folder, "ncurve_write.txt", 4)
+
+    icrit_read = margins.read_critical_current(v_read, i_read, qb_read)
+    icrit_write = margins.write_critical_current(v_write, i_write, qb_write)
+    print(f"icrit_read_ua = {1e6 * icrit_read:.4f}")
+    print(f"icrit_write_ua = {1e6 * icrit_write:.4f}")
+
+
+BENCHES = {"butterfly": butterfly, "write_trip": write_trip, "ncurve": ncurve}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="bit-cell margin figures of one run")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"),
+                        help="run folder (default: $SIGNOFF_DIR)")
+    arguments = parser.parse_args(argv)
+    if not arguments.folder:
+        parser.error("no run folder given and SIGNOFF_DIR is not set")
+
+    try:
+        BENCHES[arguments.bench](arguments.folder)
+    except margins.MarginError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

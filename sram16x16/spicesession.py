@@ -1,0 +1,62 @@
+# Interactive ngspice session
+
+import re
+import subprocess
+
+FAILURE_WORDS = ("error", "aborted", "timestep too small", "singular matrix", "no convergence")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+class Session:
+    def __init__(self, deck, folder, environment=None):
+        self.count = 0
+        self.process = subprocess.Popen(
+            ["ngspice", "-p", deck], cwd=folder, env=environment,
+            stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+            text=True, bufsize=1)
+        self.log = open(f"{folder}/session.log", "w")
+        self.command("echo session open")
+
+    # Send lines and collect output up to a marker
+    def command(self, *lines):
+        self.count += 1
+        marker = f"END_OF_STEP_{self.count}"
+        for line in lines:
+            self.process.stdin.write(line + "\n")
+        self.process.stdin.write(f"echo {marker}\n")
+        self.process.stdin.flush()
+        output = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                raise SimulationError("ngspice ended early:\n" + "".join(output[-20:]))
+            self.log.write(line)
+            if line.strip() == marker:
+                break
+            output.append(line)
+        text = "".join(output)
+        for line in output:
+            lowered = line.lower()
+            if "echo" in lowered:
+                continue
+            if any(word in lowered for word in FAILURE_WORDS):
+                raise SimulationError(f"ngspice reported: {line.strip()}")
+        return text
+
+    # Read one scalar printed as name = value
+    def value(self, expression):
+        text = self.command(f"let probe_value = {expression}", "print probe_value")
+        match = re.search(r"probe_value\s*=\s*([-+0-9.eE]+)", text)
+        if not match:
+            raise SimulationError(f"no value for {expression}:\n{text}")
+        return float(match.group(1))
+
+    def close(self):
+        if self.process.poll() is None:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.flush()
+            self.process.wait(timeout=60)
+        self.log.close()
