@@ -29,8 +29,9 @@ module ctrl (
     end
 
     // Address registers
-    // The address clears only at a clock edge taken with RST_N low. An asynchronous
-    // clear could move RA through the predecoder while a word line is still up.
+    // The address clears only at a rising edge taken with RST_N low, when RD, WR and TS
+    // are already 0. An asynchronous clear could move RA through the predecoder while
+    // a word line is still up, so RST_N must be held low across at least one rising edge.
     always_ff @(posedge CLK) begin
         if (!RST_N)
             RA <= 4'b0000;

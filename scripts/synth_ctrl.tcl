@@ -25,3 +25,14 @@ opt_clean -purge
 check -assert
 tee -o $out/ctrl_stat.txt stat -liberty $liberty
 write_verilog -noattr -noexpr $out/ctrl_synth.v
+
+# Gate netlist for Icarus
+# The kit's own Verilog cells don't compile in Icarus, so the cells are rebuilt
+# from their Liberty functions and flattened into plain Verilog.
+design -reset
+read_verilog $out/ctrl_synth.v
+read_liberty -ignore_miss_func $liberty
+hierarchy -check -top ctrl
+flatten
+opt_clean
+write_verilog -noattr $out/ctrl_gl.v

@@ -29,6 +29,8 @@ xlat out outb sae rst_n q vdd 0 doutlat
 xloadp qload q vdd vdd sg13_lv_pmos w=0.84u l=0.13u
 xloadn qload q 0 0 sg13_lv_nmos w=0.55u l=0.13u
 cq q 0 10f
+.save v(q)
+.option noopiter
 .end
 """
 
@@ -36,7 +38,7 @@ cq q 0 10f
 class ColumnTester:
     """One column of sa, trim and doutlat behind the tester calls."""
 
-    def __init__(self, folder, header, netlists, vdd, column=0, stop_ns=3.0):
+    def __init__(self, folder, header, netlists, vdd, column=0, stop_ns=2.8, environment=None):
         self.vdd = vdd
         self.column = column
         self.stop_ns = stop_ns
@@ -47,8 +49,8 @@ class ColumnTester:
         deck = os.path.join(folder, "column.sp")
         with open(deck, "w") as handle:
             handle.write(COLUMN_DECK.format(
-                header=header, netlists=netlists, sae_rise=0.5, edge=0.05, sae_width=1.5))
-        self.session = Session("column.sp", folder)
+                header=header, netlists=netlists, sae_rise=0.3, edge=0.05, sae_width=2.0))
+        self.session = Session("column.sp", folder, environment)
 
     def set_rails(self, vpre_t, vpre_c):
         self.session.command(f"alter vt dc={vpre_t:.6f}", f"alter vc dc={vpre_c:.6f}")
@@ -64,13 +66,20 @@ class ColumnTester:
     # One split read, Q sampled at the end of the run
     def read(self):
         self.reads += 1
-        self.session.command(f"tran 20p {self.stop_ns}n")
+        self.session.command(f"tran 50p {self.stop_ns}n")
         q = self.session.value("v(q)[length(v(q))-1]")
         if not -0.2 * self.vdd < q < 1.2 * self.vdd:
             raise SimulationError(f"Q at {q:.3f} V is outside the rails")
         if 0.2 * self.vdd < q < 0.8 * self.vdd:
             self.undecided += 1
         return int(q > 0.5 * self.vdd) << self.column
+
+    # New supply in the same session, so the sample keeps its mismatch
+    def set_supply(self, vdd):
+        self.session.command(f"alterparam vdd={vdd}", "reset")
+        self.vdd = vdd
+        self.code = None
+        self.rails = None
 
     def close(self):
         self.session.close()

@@ -9,6 +9,8 @@ import numpy as np
 
 from sram16x16 import margins
 
+FORCE_TOLERANCE = 1e-3
+
 
 def load_columns(folder, name, columns):
     path = Path(folder) / name
@@ -30,9 +32,27 @@ def load_columns(folder, name, columns):
     return table.T
 
 
+def check_forced(name, scale, node):
+    # A misspelt inner node is created silently as a new net, and a failed sweep
+    # leaves the previous plot current, so the forced node must follow its source.
+    scale = np.asarray(scale)
+    if np.max(np.abs(node - scale)) > FORCE_TOLERANCE:
+        raise margins.MarginError(f"{name}: the forced node does not follow its source")
+
+    # whole supply range swept
+    supply = os.environ.get("SIGNOFF_VDD")
+    if supply is not None:
+        low, high = sorted((scale[0], scale[-1]))
+        if low > FORCE_TOLERANCE or high < float(supply) - FORCE_TOLERANCE:
+            raise margins.MarginError(
+                f"{name}: sweep from {low:.4f} V to {high:.4f} V, not 0 to {supply} V")
+
+
 def butterfly(folder):
-    _, q_forced, qb_out = load_columns(folder, "butterfly_q.txt", 3)
-    _, qb_forced, q_out = load_columns(folder, "butterfly_qb.txt", 3)
+    scale, q_forced, qb_out = load_columns(folder, "butterfly_q.txt", 3)
+    check_forced("butterfly with Q forced", scale, q_forced)
+    scale, qb_forced, q_out = load_columns(folder, "butterfly_qb.txt", 3)
+    check_forced("butterfly with QB forced", scale, qb_forced)
 
     upper_left, lower_right = margins.lobe_squares(q_forced, qb_out, qb_forced, q_out)
     print(f"lobe squares: {1e3 * upper_left:.1f} mV with Q low, "
@@ -41,13 +61,16 @@ def butterfly(folder):
 
 
 def write_trip(folder):
-    _, v_bl, v_q, v_qb = load_columns(folder, "write_trip.txt", 4)
+    scale, v_bl, v_q, v_qb = load_columns(folder, "write_trip.txt", 4)
+    check_forced("write trip", scale, v_bl)
     print(f"wtv_mv = {1e3 * margins.write_trip_voltage(v_bl, v_q, v_qb):.2f}")
 
 
 def ncurve(folder):
-    _, v_read, i_read, qb_read = load_columns(folder, "ncurve_read.txt", 4)
-    _, v_write, i_write, qb_write = load_columns(folder, "ncurve_write.txt", 4)
+    scale, v_read, i_read, qb_read = load_columns(folder, "ncurve_read.txt", 4)
+    check_forced("read N-curve", scale, v_read)
+    scale, v_write, i_write, qb_write = load_columns(folder, "ncurve_write.txt", 4)
+    check_forced("write N-curve", scale, v_write)
 
     icrit_read = margins.read_critical_current(v_read, i_read, qb_read)
     icrit_write = margins.write_critical_current(v_write, i_write, qb_write)

@@ -289,3 +289,38 @@ def test_post_nan_from_simulator_fails(tmp_path):
     write_table(tmp_path / "write_trip.txt", ["v-sweep", "v(bl)", "v(xcell.q)", "v(xcell.qb)"],
                 [bitline, bitline, q, qb])
     assert post_margins.main(["write_trip", str(tmp_path)]) == 1
+
+
+def test_post_stale_plot_fails(tmp_path, capsys):
+    # a failed second sweep leaves the first one's vectors, QB falling against the Q sweep
+    q_forced, qb_out = step_inverter(0.4)
+    write_table(tmp_path / "butterfly_q.txt", ["v-sweep", "v(xcell.q)", "v(xcell.qb)"],
+                [q_forced, q_forced, qb_out])
+    write_table(tmp_path / "butterfly_qb.txt", ["v-sweep", "v(xcell.qb)", "v(xcell.q)"],
+                [q_forced, qb_out, q_forced])
+
+    assert post_margins.main(["butterfly", str(tmp_path)]) == 1
+    assert "does not follow its source" in capsys.readouterr().err
+
+
+def test_post_misspelt_node_fails(tmp_path, capsys):
+    # a source on a net that the cell lacks leaves the cell at its metastable point
+    forced, current, _ = read_ncurve()
+    stuck = np.full_like(forced, 0.614)
+    for name in ("ncurve_read.txt", "ncurve_write.txt"):
+        write_table(tmp_path / name, ["v-sweep", "v(xcell.q)", "iin", "v(xcell.qb)"],
+                    [forced, stuck, current, stuck])
+
+    assert post_margins.main(["ncurve", str(tmp_path)]) == 1
+    assert "does not follow its source" in capsys.readouterr().err
+
+
+def test_post_short_sweep_fails(tmp_path, monkeypatch, capsys):
+    bitline, q, qb = write_trip_sweep(0.3)
+    keep = bitline > 0.2
+    write_table(tmp_path / "write_trip.txt", ["v-sweep", "v(bl)", "v(xcell.q)", "v(xcell.qb)"],
+                [bitline[keep], bitline[keep], q[keep], qb[keep]])
+    monkeypatch.setenv("SIGNOFF_VDD", "1.0")
+
+    assert post_margins.main(["write_trip", str(tmp_path)]) == 1
+    assert "not 0 to 1.0 V" in capsys.readouterr().err

@@ -13,7 +13,7 @@ C {devices/iopin.sym} -600 -250 0 0 {name=p6 lab=VDD}
 C {devices/iopin.sym} -600 -220 0 0 {name=p7 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MNS1
 l=0.13u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -26,7 +26,7 @@ C {devices/lab_pin.sym} 20 0 2 0 {name=l4 lab=VSS}
 T {set stack, overpowers the weak keeper} -40 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MNS2
 l=0.13u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -39,7 +39,7 @@ C {devices/lab_pin.sym} 320 0 2 0 {name=l8 lab=VSS}
 T {set stack, overpowers the weak keeper} 260 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MNS3
 l=0.13u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -52,7 +52,7 @@ C {devices/lab_pin.sym} 620 0 2 0 {name=l12 lab=VSS}
 T {blocks a set while reset is asserted} 560 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MNR1
 l=0.13u
-w=1u
+w=1.5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -65,7 +65,7 @@ C {devices/lab_pin.sym} 920 0 2 0 {name=l16 lab=VSS}
 T {reset stack, overpowers the weak keeper} 860 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MNR2
 l=0.13u
-w=1u
+w=1.5u
 ng=1
 m=1
 model=sg13_lv_nmos

@@ -1,0 +1,129 @@
+# Production trim on a synthetic tester
+
+import pytest
+
+from sram16x16.trim import TrimError, find_codes
+
+VDD = 1.2
+STEP = 0.0045
+
+
+class SyntheticTester:
+    """Q bit c is 1 when the split exceeds that column's offset at its code."""
+
+    def __init__(self, offsets, garble=None):
+        self.offsets = offsets
+        self.garble = garble
+        self.split = 0.0
+        self.trim = 0
+        self.reads = 0
+
+    def set_rails(self, vpre_t, vpre_c):
+        self.split = vpre_t - vpre_c
+
+    def set_trim(self, trim):
+        self.trim = trim
+
+    def read(self):
+        self.reads += 1
+        if self.garble and self.reads == self.garble[0]:
+            return self.garble[1]
+        q = 0
+        for column, offset in self.offsets.items():
+            code = (self.trim >> (4 * column)) & 15
+            if self.split > offset(code):
+                q |= 1 << column
+        return q
+
+
+def linear(raw, step=STEP, carry=0.0):
+    def offset(code):
+        value = raw - step * (code - 7.5)
+        if code >= 8:
+            value += carry * step
+        return value
+    return offset
+
+
+RESOLUTION = 0.004 / 8 / 2 ** 3
+
+
+def assert_best(code, offset):
+    """The residual is the smallest within the resolution of the narrowing steps."""
+    smallest = min(abs(offset(other)) for other in range(16))
+    assert abs(offset(code)) <= smallest + RESOLUTION + 1e-12
+
+
+def test_monotonic_die():
+    offsets = {column: linear(-0.030 + 0.004 * column) for column in range(16)}
+    tester = SyntheticTester(offsets)
+    codes = find_codes(tester, VDD, log=print)
+    print("codes", codes, "after", tester.reads, "reads")
+    for column, offset in offsets.items():
+        assert_best(codes[column], offset)
+        assert abs(offset(codes[column])) <= STEP / 2 + 1e-9
+
+
+def test_carry_step_error():
+    offsets = {column: linear(-0.004 + 0.0005 * column, carry=1.5) for column in range(16)}
+    tester = SyntheticTester(offsets)
+    codes = find_codes(tester, VDD, log=print)
+    for column, offset in offsets.items():
+        print("column", column, "code", codes[column], f"residual {offset(codes[column]) * 1e3:+.2f} mV")
+        assert_best(codes[column], offset)
+
+
+def test_offset_just_past_range():
+    step = 0.006
+    offsets = {0: linear(-0.047, step), 1: linear(0.047, step)}
+    codes = find_codes(SyntheticTester(offsets), VDD, columns=[0, 1], log=print)
+    assert codes == {0: 0, 1: 15}
+
+
+def test_offset_far_past_range():
+    offsets = {0: linear(0.0), 3: linear(-0.060, 0.006)}
+    with pytest.raises(TrimError, match="column 3"):
+        find_codes(SyntheticTester(offsets), VDD, columns=[0, 3], log=print)
+
+
+@pytest.mark.parametrize("value", [None, -1, 1 << 16, 2.0, "0x1"])
+def test_garbled_value(value):
+    offsets = {column: linear(0.001) for column in range(16)}
+    with pytest.raises(TrimError, match="garbled"):
+        find_codes(SyntheticTester(offsets, garble=(5, value)), VDD)
+
+
+def test_garbled_split_order():
+    # Column 2 reads 1 at the negative split and 0 at zero
+    offsets = {column: linear(0.001) for column in range(16)}
+    tester = SyntheticTester(offsets, garble=(4, 0xFFFF))
+    with pytest.raises(TrimError, match="garbled read: column"):
+        find_codes(tester, VDD)
+
+
+def residual_table(first, second):
+    """Codes 7 and 8 both bracket zero, with the given residuals."""
+    values = {code: 0.030 if code < 7 else -0.030 for code in range(16)}
+    values[7] = first
+    values[8] = second
+    return lambda code: values[code]
+
+
+@pytest.mark.parametrize("first, second, expected", [
+    (0.0010, -0.0030, 7),
+    (0.0030, -0.0010, 8),
+    (-0.0030, 0.0010, 8),
+    (-0.0010, 0.0030, 7),
+    (0.0010, 0.0030, 7),
+    (0.0030, 0.0010, 8),
+    (-0.0025, -0.0005, 8),
+    (-0.0005, -0.0025, 7),
+    (0.0029, -0.0026, 8),
+    (0.0026, -0.0029, 7),
+    (-0.0029, -0.0027, 8),
+    (0.0027, 0.0029, 7),
+])
+def test_unequal_residuals(first, second, expected):
+    tester = SyntheticTester({5: residual_table(first, second)})
+    codes = find_codes(tester, VDD, columns=[5], log=print)
+    assert codes[5] == expected
