@@ -9,16 +9,20 @@ COLUMN_DECK = """\
 {header}
 {netlists}
 vdd vdd 0 {{vdd}}
+* precharge rails and bitlines
 vt rail_t 0 {{vdd}}
 vc rail_c 0 {{vdd}}
 rt rail_t bl 2k
 rc rail_c blb 2k
 cbl bl 0 20f
 cblb blb 0 20f
+* sense enable through an inverter
 vsaen saen 0 pulse({{vdd}} 0 {sae_rise}n {edge}n {edge}n {sae_width}n 100n)
 xdrvp sae saen vdd vdd sg13_lv_pmos w=2u l=0.13u
 xdrvn sae saen 0 0 sg13_lv_nmos w=1u l=0.13u
+* output latch cleared before every read
 vrst rst_n 0 pwl(0 0 0.2n 0 0.3n {{vdd}})
+* trim bits
 vb3 t3 0 0
 vb2 t2 0 0
 vb1 t1 0 0
@@ -26,10 +30,13 @@ vb0 t0 0 0
 xsa bl blb sae out outb ta tb vdd 0 sa
 xtrim ta tb sae t3 t2 t1 t0 vdd 0 trim
 xlat out outb sae rst_n q vdd 0 doutlat
-xloadp qload q vdd vdd sg13_lv_pmos w=0.84u l=0.13u
-xloadn qload q 0 0 sg13_lv_nmos w=0.55u l=0.13u
+* load as sg13g2_inv_1 and 10 fF
+xloadp qload q vdd vdd sg13_lv_pmos w=1.12u l=0.13u
+xloadn qload q 0 0 sg13_lv_nmos w=0.74u l=0.13u
 cq q 0 10f
 .save v(q)
+* Off stacked devices leave internal nodes floating at the operating point, so the direct
+* Newton solve never converges. Go straight to gmin stepping to save about 100 iterations a read.
 .option noopiter
 .end
 """

@@ -54,3 +54,17 @@ def test_garbled_read(value):
 def test_empty_window():
     with pytest.raises(OffsetError):
         find_offset(comparator(0.0), 0.010, -0.010, 8)
+
+
+@pytest.mark.parametrize("offset, expected", [
+    (0.0021, (0.0, 0.004)),
+    (-0.0013, (-0.004, 0.0)),
+    (0.017, (0.004, 0.060)),
+    (-0.033, (-0.060, -0.004)),
+])
+def test_search_window(offset, expected):
+    from sram16x16.trimbench import window
+
+    found = window(comparator(offset), 0.004, 0.060)
+    assert found == pytest.approx(expected)
+    assert found[0] < offset < found[1]
