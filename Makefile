@@ -2,13 +2,35 @@
 
 export PDK ?= ihp-sg13g2
 PYTHON ?= python3
+JOBS ?= $(shell nproc)
 XSCHEM_NETLIST = xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem
 
 LEAVES = bitcell precharge wdrv sa trim doutlat predec rowdrv timing
 LEAF_NETLISTS = $(patsubst %,build/xschem/%.spice,$(LEAVES))
 
-.PHONY: all leaves
-all: leaves macro
+.PHONY: all leaves unit-tests test readwrite offcurrent
+all: leaves macro ctrl benches
+
+# Everything from source, the unit tests, then every sign-off configuration
+test: all unit-tests
+	@for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) continue ;; esac; \
+		echo "signoff run $$config"; \
+		signoff run $$config -j $(JOBS) || exit 1; \
+	done
+	@echo "Pending items (signoff/pending):"
+	@cat signoff/pending
+
+unit-tests:
+	PYTHONPATH=. $(PYTHON) -m pytest -q tests
+
+# The macro's main job: a write and read back at 0.9 V, typical corner
+readwrite: all
+	signoff sim signoff/sram16x16.toml readwrite --corner tt --out build/readwrite
+
+# Off current of single devices against W and L at ff, 85 C, 1.32 V
+offcurrent:
+	$(PYTHON) scripts/offcurrent.py
 
 leaves: $(LEAF_NETLISTS)
 
@@ -32,5 +54,8 @@ build/spice/sram16x16.sp: $(MACRO_SPICE)
 spice/array.sp spice/rowdec.sp spice/sram16x16.sp: scripts/gen_netlists.py
 	$(PYTHON) scripts/gen_netlists.py
 
-benches/readwrite.sp benches/march.sp benches/power.sp: scripts/gen_benches.py
+.PHONY: benches
+benches: benches/readwrite.sp benches/march.sp benches/power.sp benches/standby.sp
+
+benches/readwrite.sp benches/march.sp benches/power.sp benches/standby.sp &: scripts/gen_benches.py
 	$(PYTHON) scripts/gen_benches.py

@@ -12,14 +12,15 @@ vdd vdd 0 {{vdd}}
 * precharge rails and bitlines
 vt rail_t 0 {{vdd}}
 vc rail_c 0 {{vdd}}
-rt rail_t bl 2k
-rc rail_c blb 2k
+xpret bl 0 rail_t vdd sg13_lv_pmos w=0.6u l=0.13u
+xprec blb 0 rail_c vdd sg13_lv_pmos w=0.6u l=0.13u
 cbl bl 0 20f
 cblb blb 0 20f
-* sense enable through an inverter
+* sense enable from the timing block's driver, loaded by the other 15 columns and the wire
 vsaen saen 0 pulse({{vdd}} 0 {sae_rise}n {edge}n {edge}n {sae_width}n 100n)
-xdrvp sae saen vdd vdd sg13_lv_pmos w=2u l=0.13u
-xdrvn sae saen 0 0 sg13_lv_nmos w=1u l=0.13u
+xdrvp sae saen vdd vdd sg13_lv_pmos w=4u l=0.13u
+xdrvn sae saen 0 0 sg13_lv_nmos w=2u l=0.13u
+csae sae 0 {sae_load}f
 * output latch cleared before every read
 vrst rst_n 0 pwl(0 0 0.2n 0 0.3n {{vdd}})
 * trim bits
@@ -35,11 +36,11 @@ xloadp qload q vdd vdd sg13_lv_pmos w=1.12u l=0.13u
 xloadn qload q 0 0 sg13_lv_nmos w=0.74u l=0.13u
 cq q 0 10f
 .save v(q)
-* Off stacked devices leave internal nodes floating at the operating point, so the direct
-* Newton solve never converges. Go straight to gmin stepping to save about 100 iterations a read.
-.option noopiter
 .end
 """
+
+
+SAE_LOAD = 45
 
 
 class ColumnTester:
@@ -56,7 +57,7 @@ class ColumnTester:
         deck = os.path.join(folder, "column.sp")
         with open(deck, "w") as handle:
             handle.write(COLUMN_DECK.format(
-                header=header, netlists=netlists, sae_rise=0.3, edge=0.05, sae_width=2.0))
+                header=header, netlists=netlists, sae_rise=0.3, edge=0.2, sae_width=2.0, sae_load=SAE_LOAD))
         self.session = Session("column.sp", folder, environment)
 
     def set_rails(self, vpre_t, vpre_c):

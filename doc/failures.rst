@@ -1,0 +1,125 @@
+Design failures
+===============
+
+Each entry gives what failed, its cause and the fix. Figures are from the schematic unless an entry says
+otherwise.
+
+Bit cell and margin benches
+---------------------------
+
+Butterfly bench read the supply as a source name
+   In a control block, ``$&vdd`` after an analysis expanded to the whole ``v(vdd)`` vector of that plot, so the
+   next ``dc`` took "0.9" for a second source. The deck now copies the parameter with ``set vtop = $&vdd``
+   before any analysis.
+
+Forcing source on a misspelt inner node
+   A source on ``xcell.qq`` made a new net without a warning, and the cell sat at its metastable point
+   (0.614 V on both nodes). The post script now checks that the forced node follows its source and that the
+   other node swings.
+
+Stale plot after a failed sweep
+   A failed sweep left the previous plot current, so ``wrdata`` wrote the first sweep's data under the second
+   name. The same forced-node check catches it, with a check that the sweep covers 0 to VDD.
+
+N-curve regions split at VDD/2
+   With WLB = 0 the read N-curve's metastable point sits at about 0.62 V and its peak at 0.41 V at tt, so a
+   split at VDD/2 could cut the peak off. The regions are now set by which storage node stands higher.
+
+Periphery and timing
+--------------------
+
+Decode delay too long at the slow corner
+   The first delay chain (four inverters at L = 1 um) put WLEN 3.9 ns after CLK rise at ss, 0.9 V, 0 C, against
+   a budget of 2.5 ns. Long-channel devices have a lower threshold and slow down less at low supply than the
+   logic around them. The chain now uses L = 0.75 um: 2.9 ns at ss and 1.2 ns at ff, 1.32 V, 85 C, both above
+   the 0.54 ns clock-to-output of ctrl plus the predecoder.
+
+Whole macro
+-----------
+
+Every read wrong: the macro's supply was a separate net
+   The first whole-macro run read 8 wrong bits in every cycle, and every inner node sat near 0.53 V. The bench
+   called its supply node VDD, the same as the ``vdd`` parameter that signoff sets. ngspice's parameter
+   expansion then turned the port VDD three subcircuit levels down into a net called ``{vdd}``, which nothing
+   drove. The benches now call the supply node SUPPLY.
+
+Operating point stuck in gmin stepping
+   With ngspice's default sparse solver the operating point of the whole macro (about 4,800 devices) was still
+   in dynamic gmin stepping after 3.5 minutes. With KLU (``klu`` in the configuration's options) it finishes in
+   under two minutes.
+
+Sense amplifier loaded the bitlines
+   The first sense amplifier had 4.8 um2 latch devices whose nodes sit on the bitlines through the isolation
+   while SAE is low, adding about 100 fF to each 20 fF bitline. Every access swings the bitlines fully, so the
+   supply current at 20 MHz and the read time grew about five times over the plan. The second cut keeps the
+   amplifier's load on each bitline under 10 fF.
+
+Sense amplifier and trim
+------------------------
+
+Tail switched with the isolation
+   The rails still fed the sense nodes while the tail ran, so the latch decided wrongly at a 10 mV split. The
+   tail now follows the isolation through an inverter chain.
+
+Varactor trim spread 2.5 times over the corners
+   The step ran from 8 mV a code at ff to 2.6 mV at ss. It followed the latch overdrive, and the varactors left
+   inversion when the sense nodes fell below the threshold at 0.9 V. The trim became a charge kick, whose step
+   scales with VDD alone (1.5 times over the corners).
+
+Uneven varactor drive
+   The TA legs were driven through an inverter and the TB legs straight from the pin, a systematic offset of
+   15 mV. Both sides are now buffered alike.
+
+Kick at the same time as the tail
+   The 8-unit leg lost part of its kick, so the step from code 7 to 8 was 3.3 mV instead of 12 mV. A stronger
+   SAE buffer inside trim and a longer tail delay put the kick ahead of the tail.
+
+Fingered legs not binary
+   One device with ng = 2^k has more overlap per unit width at one finger than at eight, and the carry step
+   vanished. Each leg is now made of separate unit instances.
+
+Idle kick lines floating
+   Two-transistor kick drivers left idle lines floating, and the SAE buffer's edge bumped each by an amount that
+   depends on its size (code 7 gave -0.68 mV instead of -1.9 mV). Full NAND drivers now hold idle lines at VDD.
+
+Latch stalled at ss, 0.9 V, 0 C
+   With the PMOS pair at half the NMOS width and a strong tail, both sense nodes sat at 0.375 V with every device
+   near threshold, and the decision came after SAE fell. The PMOS pair is now as wide as the NMOS pair, at
+   L = 0.2 um.
+
+Tail delay too slow at ss
+   Long-channel delay stages put the tail 0.9 ns after SAE. Short-channel stages replaced them.
+
+Skewed output inverters too slow
+   Output inverters with a weak PMOS missed the SAE window at ss. Normal-ratio inverters replaced them. The
+   output latch's set and reset stacks overpower its keeper, so the final decision wins while SAE is high.
+
+Control logic and flow
+----------------------
+
+Registers undriven after mapping
+   Yosys ``check -assert`` reported RA, RD, WR and TS undriven after ``dfflibmap``, because the kit cells were
+   unknown black boxes. The synthesis script reads the Liberty with ``read_liberty -lib`` first.
+
+Kit cells failed to load in ngspice
+   The kit's standard cells need ``psp103_nqs.osdi`` as well as ``psp103.osdi``. Both are loaded.
+
+Icarus could not compile the kit's cell models
+   Icarus refuses ``ifnone`` with an edge-sensitive path. The gate-level run uses cells that Yosys rebuilds
+   from their Liberty functions (``build/ctrl/ctrl_gl.v``).
+
+Flow stopped in the power grid
+   The stock flow stopped with PDN-0185 (core too narrow for the TopMetal1 straps) at 25% utilisation. The flow
+   configuration sets the die and core areas for a 70 um core.
+
+Kit cells missing from a netlist
+   signoff reported ``unknown subckt sg13g2_nor2b_1`` when ctrl was listed with ``netlist =``, because it
+   supplies kit cells only to ``schematic =`` netlists and decks. ctrl is part of the top cell's schematic.
+
+Swapped address bits invisible at the pins
+   Swapping two address bits only renumbers the rows, so a write-then-read check at the pins can't see it. The
+   logic bench checks RA, RD, WR and TS against the address and operation taken in every cycle.
+
+Read-after-write glitch on RD
+   With the operation decoded after the CE, WE and TSPLIT registers, RD could glitch high when a write was
+   followed by a split read. The seven registers now hold A, RD, WR and TS, decoded before the clock edge.
