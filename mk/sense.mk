@@ -15,4 +15,4 @@ build/sense/steps_%.csv: $(SENSE_CELLS) $(SENSE_CODE) signoff/sram16x16.limits.t
 	PYTHONPATH=. $(PYTHON) -m sram16x16.trimsteps sweep $* $@
 
 sense-test:
-	PYTHONPATH=. $(PYTHON) -m pytest -v tests/test_trim.py tests/test_offset.py tests/test_trimsteps.py
+	PYTHONPATH=. $(PYTHON) -m pytest -v tests/test_trim.py tests/test_offset.py tests/test_trimsteps.py tests/test_bitload.py

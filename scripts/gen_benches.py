@@ -298,14 +298,15 @@ def march():
 
 def power():
     """Alternating read and write of checkerboard words at 20 MHz."""
-    sequence = Sequence(50e-9)
+    sequence = Sequence(50e-9, checkerboard)
     sequence.add("reset")
-    for row in range(WORDS):
-        sequence.add("write", row, checkerboard(row))
-    first = len(sequence.cycles)
-    for step in range(8):
+
+    # one pair to settle, then six pairs measured; every word starts set by .ic
+    for step in range(7):
         sequence.add("read", step % 4)
         sequence.add("write", 4 + step % 4, checkerboard(step) ^ 0xFFFF)
+        if step == 0:
+            first = len(sequence.cycles)
     _, expected = stimulus(sequence)
     start = sequence.rise(first)
     stop = sequence.rise(len(sequence.cycles))

@@ -25,7 +25,7 @@ C {devices/lab_pin.sym} 20 -30 2 0 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=SAE}
 C {devices/lab_pin.sym} 20 30 2 0 {name=l3 lab=TA}
 C {devices/lab_pin.sym} 20 0 2 0 {name=l4 lab=VDD}
-T {weak, restores TA between accesses, leaks little of the kick} -40 45 0 0 0.2 0.2 {}
+T {weak, restores TA while SAE is low, leaks little of the kick} -40 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MPPREB
 l=2u
 w=0.15u
@@ -38,10 +38,10 @@ C {devices/lab_pin.sym} 320 -30 2 0 {name=l5 lab=VDD}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=SAE}
 C {devices/lab_pin.sym} 320 30 2 0 {name=l7 lab=TB}
 C {devices/lab_pin.sym} 320 0 2 0 {name=l8 lab=VDD}
-T {weak, restores TB between accesses, leaks little of the kick} 260 45 0 0 0.2 0.2 {}
+T {weak, restores TB while SAE is low, leaks little of the kick} 260 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MNLOADA
 l=0.5u
-w=3.5u
+w=1.8u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -51,10 +51,10 @@ C {devices/lab_pin.sym} 620 -30 2 0 {name=l9 lab=VSS}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l10 lab=TA}
 C {devices/lab_pin.sym} 620 30 2 0 {name=l11 lab=VSS}
 C {devices/lab_pin.sym} 620 0 2 0 {name=l12 lab=VSS}
-T {fixed load that sets the kick size and buffers TA} 560 45 0 0 0.2 0.2 {}
+T {fixed load, sets the kick per weight} 560 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MNLOADB
 l=0.5u
-w=3.5u
+w=1.8u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -64,7 +64,7 @@ C {devices/lab_pin.sym} 920 -30 2 0 {name=l13 lab=VSS}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l14 lab=TB}
 C {devices/lab_pin.sym} 920 30 2 0 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 920 0 2 0 {name=l16 lab=VSS}
-T {fixed load that sets the kick size and buffers TB} 860 45 0 0 0.2 0.2 {}
+T {fixed load, sets the kick per weight} 860 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MPINV1
 l=0.13u
 w=0.6u
@@ -223,7 +223,7 @@ C {devices/lab_pin.sym} 20 600 2 0 {name=l64 lab=VSS}
 T {clears K0 while SAE is low} -40 645 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 600 0 0 {name=MNCAP3
 l=0.13u
-w=1.65u
+w=4.1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -233,10 +233,10 @@ C {devices/lab_pin.sym} 320 570 2 0 {name=l65 lab=TB}
 C {devices/lab_pin.sym} 280 600 0 0 {name=l66 lab=K3}
 C {devices/lab_pin.sym} 320 630 2 0 {name=l67 lab=TB}
 C {devices/lab_pin.sym} 320 600 2 0 {name=l68 lab=VSS}
-T {off device, overlap coupling, weight 8} 260 645 0 0 0.2 0.2 {}
+T {off device, overlap coupling only, weight 8} 260 645 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=MNCAP2
 l=0.13u
-w=0.8u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -246,10 +246,10 @@ C {devices/lab_pin.sym} 620 570 2 0 {name=l69 lab=TB}
 C {devices/lab_pin.sym} 580 600 0 0 {name=l70 lab=K2}
 C {devices/lab_pin.sym} 620 630 2 0 {name=l71 lab=TB}
 C {devices/lab_pin.sym} 620 600 2 0 {name=l72 lab=VSS}
-T {off device, overlap coupling, weight 4} 560 645 0 0 0.2 0.2 {}
+T {off device, overlap coupling only, weight 4} 560 645 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 600 0 0 {name=MNCAP1
 l=0.13u
-w=0.4u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -259,10 +259,10 @@ C {devices/lab_pin.sym} 920 570 2 0 {name=l73 lab=TB}
 C {devices/lab_pin.sym} 880 600 0 0 {name=l74 lab=K1}
 C {devices/lab_pin.sym} 920 630 2 0 {name=l75 lab=TB}
 C {devices/lab_pin.sym} 920 600 2 0 {name=l76 lab=VSS}
-T {off device, overlap coupling, weight 2} 860 645 0 0 0.2 0.2 {}
+T {off device, overlap coupling only, weight 2} 860 645 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=MNCAP0
 l=0.13u
-w=0.2u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -272,10 +272,10 @@ C {devices/lab_pin.sym} 1220 570 2 0 {name=l77 lab=TB}
 C {devices/lab_pin.sym} 1180 600 0 0 {name=l78 lab=K0}
 C {devices/lab_pin.sym} 1220 630 2 0 {name=l79 lab=TB}
 C {devices/lab_pin.sym} 1220 600 2 0 {name=l80 lab=VSS}
-T {off device, overlap coupling, weight 1} 1160 645 0 0 0.2 0.2 {}
+T {off device, overlap coupling only, weight 1} 1160 645 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MNCAPA
 l=0.13u
-w=1.5u
+w=3.75u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -288,7 +288,7 @@ C {devices/lab_pin.sym} 20 800 2 0 {name=l84 lab=VSS}
 T {fixed kick of 7.5 weights centres the range} -40 845 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 800 0 0 {name=MNBAL
 l=0.13u
-w=1.5u
+w=3.75u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -298,4 +298,4 @@ C {devices/lab_pin.sym} 320 770 2 0 {name=l85 lab=TA}
 C {devices/lab_pin.sym} 280 800 0 0 {name=l86 lab=VSS}
 C {devices/lab_pin.sym} 320 830 2 0 {name=l87 lab=TA}
 C {devices/lab_pin.sym} 320 800 2 0 {name=l88 lab=VSS}
-T {matches the TB overlap load} 260 845 0 0 0.2 0.2 {}
+T {balances the TB overlap load} 260 845 0 0 0.2 0.2 {}

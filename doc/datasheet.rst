@@ -1,0 +1,149 @@
+sram16x16 datasheet
+===================
+
+sram16x16 is a 16-word by 16-bit synchronous single-port SRAM hard macro for IHP SG13G2, built from sg13_lv
+devices only. It writes and reads correctly from 0.9 to 1.32 V and from 0 to 85 C at the typical, slow, fast
+and both skewed process corners.
+
+The bit cell is the 8T transmission-gate cell. Each side of the cross-coupled pair has an NMOS access device
+on WL and a PMOS access device on WLB in parallel, so a write pulls both storage nodes at once. The price is
+read stability: in a read both access devices pull the low storage node towards the precharged bitline, so the
+pull-down is made three times as wide as an access device and the PMOS devices are drawn at L = 0.18 um.
+
+Each column has a PMOS precharge and equalizer, a write driver with its own data latch, a latch sense
+amplifier with a 4-bit offset trim, and an output latch. The control block ctrl is synthesised into the kit's
+standard cells. Everything else is full custom.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 72
+
+   * - Pin
+     - Direction
+     - Function
+   * - CLK
+     - in
+     - Clock. The rising edge takes the inputs. The high phase accesses the array and the low phase
+       precharges it.
+   * - RST_N
+     - in
+     - Reset, active low. It clears the operation registers and Q at once, so a cycle in progress ends
+       without a word line, and clears the address registers at the next rising CLK edge. Hold it low across
+       at least one rising edge of CLK. Assert it at power-up.
+   * - CE
+     - in
+     - Chip enable. Low at a rising edge makes the cycle idle.
+   * - WE
+     - in
+     - Write enable. High writes D to A, low reads A.
+   * - TSPLIT
+     - in
+     - Split read for trimming. High with CE high and WE low: no word line rises and the sense amplifiers
+       decide on the split between VPRE_T and VPRE_C.
+   * - A[3:0]
+     - in
+     - Word address.
+   * - D[15:0]
+     - in
+     - Write data.
+   * - TRIM[63:0]
+     - in
+     - Sense amplifier trim, TRIM[4c+3:4c] for column c. Static in use.
+   * - Q[15:0]
+     - out
+     - Read data. It holds the last read through writes and idle cycles, and is 0 after reset.
+   * - VDD, VSS
+     - supply
+     - 0.9 to 1.32 V.
+   * - VPRE_T, VPRE_C
+     - supply
+     - Precharge rails of BL and BLB. Tie them to VDD in use. The tester splits them to trim.
+
+Cycle
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 20 20 20 18
+
+   * - Event
+     - Read
+     - Write
+     - Split read
+     - Idle
+   * - CLK rises
+     - registers take A and the operation; the column latches close on D
+     - same
+     - same
+     - same
+   * - after the clock-to-output time
+     - precharge and equalize off
+     - same
+     - equalize off, precharge stays on
+     - nothing moves
+   * - after the decode delay (WLEN)
+     - the word line rises (WL up, WLB down)
+     - same, and the write drivers pull BL to D and BLB to its complement
+     - no word line
+     -
+   * - CLK falls
+     - WL off, SAE pulse starts, Q follows the sense amplifier
+     - WL and the write drivers off, no SAE
+     - SAE pulse starts, Q updates
+     -
+   * - after the word line has fallen
+     - precharge and equalize on; the column latches open
+     - same
+     - equalize on; the column latches open
+     -
+   * - SAE falls, inside the low phase
+     - the sense amplifier returns to the precharged bitlines; Q holds
+     -
+     - same
+     -
+
+The decode delay covers the registers' clock-to-output time and the predecoder, so no other word line
+glitches. Precharge waits for the word line in every kind of cycle, and the column data latch stays closed until
+the word line and the write drivers are off, so D may change at any time after its hold time. ctrl holds the
+decoded operation (RD, WR, TS) and the address in seven flip-flops.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - VDD
+     - Temperature
+   * - tt
+     - typical
+     - 1.2 V
+     - 25 C
+   * - ss
+     - slow, worst-case R, C and HBT
+     - 0.9 V
+     - 0 C
+   * - ff
+     - fast, best-case R, C and HBT
+     - 1.32 V
+     - 85 C
+   * - sf
+     - slow NMOS, fast PMOS
+     - 0.9 V
+     - 85 C
+   * - fs
+     - fast NMOS, slow PMOS
+     - 0.9 V
+     - 0 C
+
+The array and cell rows are also run at 0.9 V at every corner, and March X at 0.9 and 1.32 V at every corner.
+
+Figures
+-------
+
+FIGURES_TABLE
