@@ -8,7 +8,7 @@ XSCHEM_NETLIST = xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_s
 LEAVES = bitcell precharge wdrv sa trim doutlat predec rowdrv timing
 LEAF_NETLISTS = $(patsubst %,build/xschem/%.spice,$(LEAVES))
 
-.PHONY: all leaves unit-tests test readwrite offcurrent
+.PHONY: all leaves unit-tests test readwrite readwrite-corners offcurrent
 all: leaves macro ctrl benches
 
 # Everything from source, the unit tests, then every sign-off configuration
@@ -27,6 +27,10 @@ unit-tests:
 # The macro's main job: a write and read back at 0.9 V, typical corner
 readwrite: all
 	signoff sim signoff/sram16x16.toml readwrite --corner tt --out build/readwrite
+
+# readwrite at the slow and fast corners: write time and bitline history (recorded in doc/runs.rst)
+readwrite-corners: all
+	signoff sim signoff/sram16x16.toml readwrite --corner ss,ff --out build/readwrite_corners -j 2
 
 # Off current of single devices against W and L at ff, 85 C, 1.32 V
 offcurrent:

@@ -43,11 +43,13 @@ meas tran t_dck_off trig v(CLK) val=$&vhalf fall=1 targ v(DCK) val=$&vhalf fall=
 let decode_delay_ns = 1e9 * t_wlen
 let precharge_after_wl_ns = 1e9 * (t_pre_on - t_wl_off)
 let precharge_after_sae_ns = 1e9 * (t_pre_on - t_sae_on)
+let sae_after_wl_ns = 1e9 * (t_sae_on - t_wl_off)
 let sae_end_ns = 1e9 * t_sae_off
 let latch_after_wl_ns = 1e9 * (t_dck_off - t_wl_off)
 echo "decode_delay_ns = $&decode_delay_ns"
 echo "precharge_after_wl_ns = $&precharge_after_wl_ns"
 echo "precharge_after_sae_ns = $&precharge_after_sae_ns"
+echo "sae_after_wl_ns = $&sae_after_wl_ns"
 echo "sae_end_ns = $&sae_end_ns"
 echo "latch_after_wl_ns = $&latch_after_wl_ns"
 .endc

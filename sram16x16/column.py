@@ -17,6 +17,7 @@ xprec blb 0 rail_c vdd sg13_lv_pmos w=0.6u l=0.13u
 cbl bl 0 20f
 cblb blb 0 20f
 * sense enable edge (10 to 90 %) of 0.12 ns at ff to 0.3 ns at ss, as the macro's driver gives
+* (schematic, transients of this deck at ss and ff)
 .param sae_high={sae_width}n
 vsaen saen 0 pulse({{vdd}} 0 {sae_rise}n {edge}n {edge}n {{sae_high}} 100n)
 xdrvp sae saen vdd vdd sg13_lv_pmos w=4u l=0.13u

@@ -116,7 +116,7 @@ C {devices/lab_pin.sym} 620 170 2 0 {name=l29 lab=DA}
 C {devices/lab_pin.sym} 580 200 0 0 {name=l30 lab=TA}
 C {devices/lab_pin.sym} 620 230 2 0 {name=l31 lab=TAIL}
 C {devices/lab_pin.sym} 620 200 2 0 {name=l32 lab=VSS}
-T {trim pair, a fifth of the input gm, long for matching} 560 245 0 0 0.2 0.2 {}
+T {trim pair, long L keeps its gm and its offset share small} 560 245 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 200 0 0 {name=MNAUX2
 l=1u
 w=1u
@@ -129,7 +129,7 @@ C {devices/lab_pin.sym} 920 170 2 0 {name=l33 lab=DB}
 C {devices/lab_pin.sym} 880 200 0 0 {name=l34 lab=TB}
 C {devices/lab_pin.sym} 920 230 2 0 {name=l35 lab=TAIL}
 C {devices/lab_pin.sym} 920 200 2 0 {name=l36 lab=VSS}
-T {trim pair, a fifth of the input gm, long for matching} 860 245 0 0 0.2 0.2 {}
+T {trim pair, long L keeps its gm and its offset share small} 860 245 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 200 0 0 {name=MPPRE1
 l=0.13u
 w=1u
