@@ -29,8 +29,8 @@ Where a test is not built yet, the item stands in ``signoff/pending``.
      - costs margin
      - SAE is a pulse that starts at CLK fall and ends inside the low phase while precharge is on. The read that
        is timed follows a read of the inverse word.
-     - ``readwrite`` prints ``bl_split_at_wlen_mv`` (held to 10 mV at ss and ff by the project's row
-       ``precharge_history``).
+     - ``readwrite`` and ``march`` print ``bl_split_at_wlen_mv``, held to 10 mV by the project's rows
+       ``readwrite_bitline_history`` (tt) and ``march_bitline_history`` (every corner, 0.9 and 1.32 V).
    * - R3
      - A cell bench with WLB at VDD measures a 6T cell and reads tens of mV high at sf and 85 C.
      - blocks rows
@@ -87,7 +87,8 @@ Where a test is not built yet, the item stands in ``signoff/pending``.
      - Both storage nodes past VDD/2 within 3.0 ns of CLK rise can't hold with the decode delay.
      - costs margin on paper
      - The budget is 4.5 ns.
-     - ``readwrite`` prints ``write_time_ns``, held to 4.5 ns at ss by the project's row ``write_time``.
+     - ``readwrite`` prints ``write_time_ns``, held to 4.5 ns at tt by the project's row
+       ``readwrite_write_time``; ``make readwrite-corners`` runs it at ss and ff (``doc/runs.rst``).
    * - R12
      - Address registers that reset does not clear leave RA unknown.
      - fails logic_reset
@@ -106,18 +107,23 @@ Where a test is not built yet, the item stands in ``signoff/pending``.
      - A die has one trim code while the battery sags. A capacitive correction scales with VDD while a
        threshold offset does not, so a code found at 1.32 V can leave 5.7 mV at 0.9 V.
      - fails dies in use
-     - Open. The trim bench finds a code at each corner's own supply, as the locked row is written.
+     - Still open. The trim's step is a charge kick that scales with VDD, so it shares this weakness. The trim
+       bench finds a code at each corner's own supply, as the locked row is written. ``python3 -m
+       sram16x16.trimbench --sag`` holds the code found and measures the offset again at 0.9 and 1.32 V, but no
+       bench, row or recorded run uses it yet, and none holds the code over temperature.
      - Listed in ``signoff/pending`` as ``trim_fixed_code``.
    * - C3
      - A 7 mV step and a 0.5 LSB carry error allow a 10.5 mV gap between adjacent codes and a 5.25 mV residual.
      - fails dies
-     - The largest gap between adjacent codes, carry error included, is budgeted at 8 mV.
-     - ``make trim-steps``.
+     - The largest gap between adjacent codes, carry error included, is budgeted at 8 mV. The measured largest
+       gap is 7.66 mV (ss), the carry error at most -0.19 LSB.
+     - ``make trim-steps`` (``doc/runs.rst``).
    * - C4
      - Reset during an access clears the address while the word line enable is still up, so word line 0
        pulses with another row's data on the bitlines.
      - corrupts unaddressed words
      - RST_N clears RD, WR and TS at once. The address registers clear only at a rising CLK edge taken with
        RST_N low, when no word line can rise. RST_N must be held low across one rising CLK edge.
-     - ``logic_bench`` (reset during a write, read, split read and idle cycle, every word checked). The
-       transistor-level bench is listed in ``signoff/pending`` as ``reset_during_access``.
+     - ``logic_bench`` (reset during a write, read, split read and idle cycle, every word checked) and, on
+       the transistor macro, the ``reset`` bench with the project's row ``reset_during_access`` at tt, ss
+       and ff (reset during a write and during a read, every unaddressed word read back).

@@ -139,4 +139,58 @@ Trim step and range
 
 ``make sense-steps`` finds the offset at each of the 16 codes at every corner, without mismatch, to 0.16 mV.
 
-TRIM_TABLE
+.. list-table:: Trim step and range (schematic of sa, trim and doutlat, no mismatch, ``make sense-steps``)
+   :header-rows: 1
+
+   * - Corner
+     - LSB (mV)
+     - Smallest step (mV)
+     - Largest step (mV)
+     - Carry error 7 to 8 (LSB)
+     - Largest gap (mV)
+     - Code 15 (mV)
+     - Code 0 (mV)
+   * - tt, 1.2 V, 25 C
+     - 5.39
+     - 4.69
+     - 5.78
+     - -0.13
+     - 5.78
+     - -39.0
+     - +41.8
+   * - ss, 0.9 V, 0 C
+     - 5.76
+     - 4.53
+     - 7.66
+     - -0.19
+     - 7.66
+     - -36.0
+     - +50.4
+   * - ff, 1.32 V, 85 C
+     - 4.97
+     - 4.22
+     - 5.47
+     - -0.12
+     - 5.47
+     - -34.9
+     - +39.6
+   * - sf, 0.9 V, 85 C
+     - 4.51
+     - 3.91
+     - 5.62
+     - -0.13
+     - 5.62
+     - -30.5
+     - +37.1
+   * - fs, 0.9 V, 0 C
+     - 4.89
+     - 4.06
+     - 5.47
+     - -0.17
+     - 5.47
+     - -34.9
+     - +38.4
+
+The LSB spreads 1.28 times over the corners (budget 1.6), the largest gap between adjacent codes is 7.66 mV at
+ss (budget 8 mV, C3), the carry error is at most 0.19 LSB, and the range reaches at least -30.5 and +37.1 mV
+(budget +/-27 mV). The range is lopsided by the offset at the middle codes without mismatch (+0.23 to +3.83 mV).

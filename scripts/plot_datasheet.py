@@ -1,5 +1,8 @@
 #!/usr/bin/env python3
-"""Draw the datasheet's plots from the run folders of signoff sim."""
+"""Draw the datasheet's plots from the run folders of signoff sim and make sense-steps.
+
+Needs matplotlib, which CI does not install: the plots are drawn by hand and committed.
+"""
 import sys
 from pathlib import Path
 
@@ -40,9 +43,40 @@ def butterfly(runs, output):
     print(f"wrote {output}")
 
 
+def trim_steps(folder, output):
+    """Offset against trim code at every corner, from make sense-steps."""
+    figure, axes = plt.subplots(figsize=(4.8, 3.4), dpi=100)
+    for corner in CORNERS:
+        path = folder / f"steps_{corner}.csv"
+        if not path.is_file():
+            sys.exit(f"missing run data: {path}")
+        data = np.loadtxt(path, delimiter=",", skiprows=1)
+        if data.ndim != 2 or data.shape != (16, 2):
+            sys.exit(f"expected 16 codes in {path}")
+        axes.plot(data[:, 0], data[:, 1], marker=".", lw=1, label=corner)
+    axes.axhline(0, color="0.6", lw=0.5)
+    axes.set_xlabel("trim code")
+    axes.set_ylabel("offset (mV)")
+    axes.set_title("Trim step and range, schematic, no mismatch")
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(output)
+    print(f"wrote {output}")
+
+
+PLOTS = {
+    "butterfly": lambda root: butterfly(root / "build/margins/corners/spec/butterfly", root / "doc/img/butterfly.png"),
+    "trim": lambda root: trim_steps(root / "build/sense", root / "doc/img/trim_steps.png"),
+}
+
+
 def main():
     root = Path(__file__).resolve().parent.parent
-    butterfly(root / "build/margins/corners/spec/butterfly", root / "doc/img/butterfly.png")
+    names = sys.argv[1:] or list(PLOTS)
+    for name in names:
+        if name not in PLOTS:
+            sys.exit(f"unknown plot {name}; known: {', '.join(PLOTS)}")
+        PLOTS[name](root)
 
 
 if __name__ == "__main__":
