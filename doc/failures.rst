@@ -54,6 +54,14 @@ Sense amplifier loaded the bitlines
    supply current at 20 MHz and the read time grew about five times over the plan. The second cut keeps the
    amplifier's load on each bitline under 10 fF.
 
+Sense amplifier kick could reach the selected cell
+   The second-cut sense amplifier has its input pair on the bitlines, and SAE's rising edge couples into them.
+   With SAE started at CLK fall, the word line was still falling, so the kick could reach the cell being read, and
+   precharge could start before the latch had decided. SAE now waits for the word line's tail (NAND of CKB,
+   the decode delay, the read decode and WLT's complement), and precharge and equalize wait for a second tail
+   after it. The timing bench holds both orders at every corner (``sae_after_word_line``,
+   ``precharge_after_sae``).
+
 Sense amplifier and trim
 ------------------------
 
