@@ -2,8 +2,9 @@ sram16x16 datasheet
 ===================
 
 sram16x16 is a 16-word by 16-bit synchronous single-port SRAM hard macro for IHP SG13G2, built from sg13_lv
-devices only. It writes and reads correctly from 0.9 to 1.32 V and from 0 to 85 C at the typical, slow, fast
-and both skewed process corners.
+devices only. It is designed to write and read correctly from 0.9 to 1.32 V and from 0 to 85 C at the typical,
+slow, fast and both skewed process corners. The figures below say which of these have been simulated, and on
+what: so far every figure comes from the schematic with estimated wire loads; nothing is drawn yet.
 
 The bit cell is the 8T transmission-gate cell. Each side of the cross-coupled pair has an NMOS access device
 on WL and a PMOS access device on WLB in parallel, so a write pulls both storage nodes at once. The price is
@@ -146,4 +147,27 @@ The array and cell rows are also run at 0.9 V at every corner, and March X at 0.
 Figures
 -------
 
-FIGURES_TABLE
+Every figure below comes from the schematic, with the kit's corner models and the estimated wire loads of
+``spice/wireload.sp``, and names the run that made it. No figure comes from an extracted layout yet. Devices
+leave ``as``, ``ad``, ``ps`` and ``pd`` at zero, which the kit's sg13_lv subcircuits read as a request to
+compute them from W and the finger count (for one finger, as = ad = W x 0.34 um and ps = pd = 2 (W + 0.34 um),
+``sg13g2_moslv_mod.lib``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 12 38
+
+   * - Figure
+     - Value
+     - Limit
+     - Run
+FIGURE_ROWS
+
+.. figure:: img/butterfly.png
+
+   Read butterfly of the bit cell at every corner, 0.9 V, WL = VDD and WLB = 0 (schematic, ``make margins``).
+
+.. figure:: img/trim_steps.png
+
+   Offset of the sense amplifier against its trim code at every corner, without mismatch (schematic,
+   ``make sense-steps``).

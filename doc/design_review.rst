@@ -43,12 +43,15 @@ Where a test is not built yet, the item stands in ``signoff/pending``.
      - blocks a row
      - Inputs change at CLK fall, no tstep caps the step, only the nodes read are saved, and ctrl keeps seven
        flip-flops. The March bench's time follows from a measured run.
-     - ``readwrite`` and ``march`` print ``timepoints``. CI's time is in the README.
+     - ``readwrite`` and ``march`` print ``timepoints``. A March run at tt took 31 minutes at 0.9 V (22,391
+       timepoints) and 35 at 1.32 V (23,880) beside six other runs on 8 cores, so the bench's limit is 55
+       minutes. ``readwrite`` at tt took 11 minutes (5,212 timepoints). CI's time is in the README.
    * - R5
      - One kit flip-flop for each data bit costs about 0.7 pJ a cycle and breaks the supply-current limit.
      - blocks a row
      - D is held by a latch in each column, transparent while DCK is low. ctrl has seven flip-flops.
-     - ``power`` at tt, 1.2 V.
+     - ``power`` at tt, 1.2 V: 84.0 uA against 30, unmet and listed in ``signoff/pending``. The flip-flops of
+       ctrl take 4.5 uA; the sense amplifiers take most of the rest (``doc/failures.rst``).
    * - R6
      - A current-ratio trim's step follows the latch overdrive, which spreads 2.8 times over the corners, so one
        corner runs out of range or leaves too large a residual.

@@ -194,3 +194,46 @@ Trim step and range
 The LSB spreads 1.28 times over the corners (budget 1.6), the largest gap between adjacent codes is 7.66 mV at
 ss (budget 8 mV, C3), the carry error is at most 0.19 LSB, and the range reaches at least -30.5 and +37.1 mV
 (budget +/-27 mV). The range is lopsided by the offset at the middle codes without mismatch (+0.23 to +3.83 mV).
+
+Periphery at the crossings
+--------------------------
+
+``make periphery-crossings`` runs the timing bench (timing and one row driver), the bitline-load bench of the
+sense amplifier and the trim bench (4 mismatch samples) at ss and ff, each at 0.9 and 1.32 V and at 0 and 85 C.
+Every row was met at all eight crossings:
+
+- decode delay 1.03 ns (ff, 1.32 V, 0 C) to 3.11 ns (ss, 0.9 V, 85 C), against at least 1 ns;
+- precharge after the word line at least 1.02 ns, precharge after SAE at least 0.63 ns, SAE after the word
+  line at least 0.39 ns, the data latch after the word line at least 0.35 ns, all at ff, 1.32 V, 0 C;
+- SAE ends at most 7.05 ns after CLK fall (ss, 0.9 V, 85 C), against 9 ns;
+- sense amplifier load at most 4.81 fF on a bitline, against 10 fF;
+- trimmed offset at most 2.52 mV (ff, 1.32 V, 85 C) on 32 samples, raw offset up to 11.9 mV.
+
+The closest is the decode delay at ff, 1.32 V, 0 C, 3% above its limit. precharge, wdrv and predec have no
+bench of their own and were not run at the crossings; they run inside the whole-macro benches below, and
+``march_x`` in CI meets the crossings through its corners (ss and ff at 0.9 and 1.32 V).
+
+Whole macro
+-----------
+
+Each run below is ``signoff sim signoff/sram16x16.toml BENCH`` on the schematic of the whole macro
+(about 3,800 devices, ctrl as the kit's cells as transistors) with estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Corner
+     - Errors
+     - Write time (ns)
+     - \|BL - BLB\| at WLEN (mV)
+     - Timepoints
+     - Minutes
+READWRITE_ROWS
+
+``power`` at tt, 1.2 V gave 84.0 uA against 30 uA, with every bit read back right. A copy of the bench with each
+block on its own supply source gave: sense amplifiers 45.8 uA, timing 12.9, bitline precharge rails 8.5, ctrl
+4.5, trim 4.3, output latches 3.1, write drivers 2.6, row decoder 2.1 and array 0.1 uA. The attempts to bring
+it down are in ``doc/failures.rst``.
+
+``standby`` at ff, 1.32 V, 85 C gave 0.646 uA against 1 uA.

@@ -165,10 +165,10 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 320 370 2 0 {name=l45 lab=VDD}
-C {devices/lab_pin.sym} 280 400 0 0 {name=l46 lab=SAEN}
+C {devices/lab_pin.sym} 280 400 0 0 {name=l46 lab=SAEDB}
 C {devices/lab_pin.sym} 320 430 2 0 {name=l47 lab=HEAD}
 C {devices/lab_pin.sym} 320 400 2 0 {name=l48 lab=VDD}
-T {latch supply switch, wide so the latch resolves at ss 0.9 V} 260 445 0 0 0.2 0.2 {}
+T {latch supply switch, on only once the tail runs: no current path while DA and DB are high} 260 445 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 400 0 0 {name=MPLAT1
 l=0.6u
 w=4u
@@ -247,3 +247,29 @@ C {devices/lab_pin.sym} 580 600 0 0 {name=l70 lab=DB}
 C {devices/lab_pin.sym} 620 630 2 0 {name=l71 lab=VSS}
 C {devices/lab_pin.sym} 620 600 2 0 {name=l72 lab=VSS}
 T {second-stage input, 3.2 um2 for matching} 560 645 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MPDB
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 770 2 0 {name=ldb1a lab=VDD}
+C {devices/lab_pin.sym} -20 800 0 0 {name=ldb1b lab=SAED}
+C {devices/lab_pin.sym} 20 830 2 0 {name=ldb1c lab=SAEDB}
+C {devices/lab_pin.sym} 20 800 2 0 {name=ldb1d lab=VDD}
+T {turns the latch supply on after the tail, minimum size} -40 845 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 800 0 0 {name=MNDB
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 770 2 0 {name=ldb2a lab=SAEDB}
+C {devices/lab_pin.sym} 280 800 0 0 {name=ldb2b lab=SAED}
+C {devices/lab_pin.sym} 320 830 2 0 {name=ldb2c lab=VSS}
+C {devices/lab_pin.sym} 320 800 2 0 {name=ldb2d lab=VSS}
+T {turns the latch supply on after the tail, minimum size} 260 845 0 0 0.2 0.2 {}
