@@ -8,11 +8,22 @@ XSCHEM_NETLIST = xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_s
 LEAVES = bitcell precharge wdrv sa trim doutlat predec rowdrv timing
 LEAF_NETLISTS = $(patsubst %,build/xschem/%.spice,$(LEAVES))
 
-.PHONY: all leaves unit-tests test readwrite readwrite-corners offcurrent
+.PHONY: all leaves unit-tests test readwrite readwrite-corners offcurrent setup
 all: leaves macro ctrl benches
 
+# Set-up on a fresh machine: the Python packages of requirements.txt, and patch and gawk from Debian
+# (signoff applies the planted faults with patch; the margin targets use awk). The EDA tools, signoff
+# and the kit are the machine's own.
+setup: build/.setup
+
+build/.setup: requirements.txt
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	@command -v patch >/dev/null && command -v gawk >/dev/null || { \
+		apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq patch gawk; }
+	@mkdir -p build && touch $@
+
 # Everything from source, the unit tests, then every sign-off configuration
-test: all unit-tests
+test: setup all unit-tests
 	@for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue ;; esac; \
 		echo "signoff run $$config"; \
@@ -21,11 +32,11 @@ test: all unit-tests
 	@echo "Pending items (signoff/pending):"
 	@cat signoff/pending
 
-unit-tests:
+unit-tests: setup
 	PYTHONPATH=. $(PYTHON) -m pytest -q tests
 
 # The macro's main job: a write and read back at 0.9 V, typical corner
-readwrite: all
+readwrite: setup all
 	signoff sim signoff/sram16x16.toml readwrite --corner tt --out build/readwrite
 
 # readwrite at the slow and fast corners: write time and bitline history (recorded in doc/runs.rst)

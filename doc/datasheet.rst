@@ -161,7 +161,58 @@ compute them from W and the finger count (for one finger, as = ad = W x 0.34 um 
      - Value
      - Limit
      - Run
-FIGURE_ROWS
+   * - Write and read back at 0.9 V, 50 MHz
+     - 0 errors at tt, ss, ff
+     - 0 errors
+     - ``make readwrite``, ``make readwrite-corners``
+   * - March X, 16 words, 50 MHz
+     - MARCH_RESULT
+     - 0 errors
+     - ``signoff sim signoff/sram16x16.toml march``; every corner in CI
+   * - Write time (CLK rise to both storage nodes past VDD/2), 0.9 V
+     - 3.05 ns tt, 3.93 ns ss, 2.53 ns ff
+     - 4.5 ns
+     - ``make readwrite``, ``make readwrite-corners``
+   * - \|BL - BLB\| when WLEN rises after a read of the inverse word
+     - 0.32 mV (ff, 0.9 V) worst
+     - 10 mV
+     - ``make readwrite-corners``
+   * - Read SNM, 0.9 V
+     - 156.7 mV (ff) worst
+     - at least 70 mV
+     - ``make margins``
+   * - Write trip, 0.9 V
+     - 528.3 mV (ff) worst
+     - at least 120 mV
+     - ``make margins``
+   * - N-curve mu/sigma, 0.9 V, 50 samples
+     - read 9.90, write 7.48 (ss)
+     - at least 5
+     - ``make margins``
+   * - Standby current, ff, 1.32 V, 85 C
+     - 0.646 uA
+     - 1 uA
+     - ``signoff sim signoff/sram16x16.toml standby``
+   * - Supply current, tt, 1.2 V, 20 MHz
+     - 84.0 uA, unmet
+     - 30 uA
+     - ``signoff sim signoff/sram16x16.toml power --corner tt``
+   * - Sense amplifier offset after trim
+     - OFFSET_RESULT
+     - 4 mV
+     - CI, 40 samples a corner
+   * - Trim LSB
+     - 4.33 (sf, fs) to 5.17 mV (tt)
+     - at most 7 mV
+     - ``make sense-steps``
+   * - Trim range
+     - -30.2 to +30.2 mV at least
+     - +/-27 mV
+     - ``make sense-steps``
+   * - Decode delay (CLK rise to WLEN)
+     - 1.03 (ff, 1.32 V, 0 C) to 3.11 ns (ss, 0.9 V, 85 C)
+     - at least 1 ns
+     - ``make periphery-crossings``
 
 .. figure:: img/butterfly.png
 

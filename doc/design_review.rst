@@ -119,7 +119,7 @@ Where a test is not built yet, the item stands in ``signoff/pending``.
      - A 7 mV step and a 0.5 LSB carry error allow a 10.5 mV gap between adjacent codes and a 5.25 mV residual.
      - fails dies
      - The largest gap between adjacent codes, carry error included, is budgeted at 8 mV. The measured largest
-       gap is 7.66 mV (ss), the carry error at most -0.19 LSB.
+       gap is 5.94 mV (ss), the carry error at most 0.39 LSB (fs).
      - ``make trim-steps`` (``doc/runs.rst``).
    * - C4
      - Reset during an access clears the address while the word line enable is still up, so word line 0

@@ -151,49 +151,49 @@ Trim step and range
      - Code 15 (mV)
      - Code 0 (mV)
    * - tt, 1.2 V, 25 C
-     - 5.39
-     - 4.69
-     - 5.78
-     - -0.13
-     - 5.78
-     - -39.0
-     - +41.8
-   * - ss, 0.9 V, 0 C
-     - 5.76
-     - 4.53
-     - 7.66
-     - -0.19
-     - 7.66
-     - -36.0
-     - +50.4
-   * - ff, 1.32 V, 85 C
-     - 4.97
+     - 5.17
      - 4.22
-     - 5.47
-     - -0.12
-     - 5.47
-     - -34.9
-     - +39.6
-   * - sf, 0.9 V, 85 C
-     - 4.51
-     - 3.91
      - 5.62
-     - -0.13
+     - -0.18
      - 5.62
-     - -30.5
-     - +37.1
-   * - fs, 0.9 V, 0 C
-     - 4.89
+     - -39.0
+     - +38.5
+   * - ss, 0.9 V, 0 C
+     - 4.88
+     - 3.12
+     - 5.94
+     - -0.36
+     - 5.94
+     - -35.9
+     - +37.3
+   * - ff, 1.32 V, 85 C
+     - 4.82
      - 4.06
-     - 5.47
-     - -0.17
-     - 5.47
-     - -34.9
-     - +38.4
+     - 5.31
+     - -0.16
+     - 5.31
+     - -35.1
+     - +37.3
+   * - sf, 0.9 V, 85 C
+     - 4.33
+     - 3.75
+     - 5.00
+     - -0.13
+     - 5.00
+     - -30.2
+     - +34.8
+   * - fs, 0.9 V, 0 C
+     - 4.33
+     - 2.66
+     - 5.00
+     - -0.39
+     - 5.00
+     - -34.8
+     - +30.2
 
-The LSB spreads 1.28 times over the corners (budget 1.6), the largest gap between adjacent codes is 7.66 mV at
-ss (budget 8 mV, C3), the carry error is at most 0.19 LSB, and the range reaches at least -30.5 and +37.1 mV
-(budget +/-27 mV). The range is lopsided by the offset at the middle codes without mismatch (+0.23 to +3.83 mV).
+The LSB spreads 1.19 times over the corners (budget 1.6), the largest gap between adjacent codes is 5.94 mV at
+ss (budget 8 mV, C3), the carry error is at most 0.39 LSB (fs), and the range reaches at least -30.2 and
++30.2 mV (budget +/-27 mV).
 
 Periphery at the crossings
 --------------------------
@@ -229,7 +229,62 @@ Each run below is ``signoff sim signoff/sram16x16.toml BENCH`` on the schematic 
      - \|BL - BLB\| at WLEN (mV)
      - Timepoints
      - Minutes
-READWRITE_ROWS
+   * - readwrite
+     - tt, 0.9 V
+     - 0
+     - 3.05
+     - 0.0037
+     - 5,200
+     - 10
+   * - readwrite
+     - ss, 0.9 V
+     - 0
+     - 3.93
+     - 0.00005
+     - 4,899
+     - 10
+   * - readwrite
+     - ff, 0.9 V
+     - 0
+     - 2.53
+     - 0.32
+     - 5,396
+     - 10
+   * - march (1)
+     - tt, 0.9 V
+     - 0
+     - 
+     - 0.0096
+     - 22,391
+     - 31
+   * - march (1)
+     - tt, 1.32 V
+     - 0
+     - 
+     - 0.0079
+     - 23,880
+     - 35
+   * - march
+     - ss, 0.9 V
+     - MSS_E
+     - 
+     - MSS_B
+     - MSS_T
+     - MSS_M
+   * - march
+     - ff, 0.9 V
+     - MFF_E
+     - 
+     - MFF_B
+     - MFF_T
+     - MFF_M
+
+(1) Run before the latch supply switch of the sense amplifier was moved to the delayed enable (attempt 3 in
+``doc/failures.rst``); every other run is of the current design. Minutes are wall time with six other
+ngspice runs on the machine's 8 cores. readwrite runs at reltol = 1e-4, the accuracy that its write time and
+bitline history need; march runs at reltol = 1e-3 to keep its 101 cycles within time, so its bitline history
+is a functional check beside readwrite's figure, and its inputs change 1.5 ns or more from any clock edge,
+far beyond the 15% that this setting can put on a delay of a few nanoseconds.
 
 ``power`` at tt, 1.2 V gave 84.0 uA against 30 uA, with every bit read back right. A copy of the bench with each
 block on its own supply source gave: sense amplifiers 45.8 uA, timing 12.9, bitline precharge rails 8.5, ctrl

@@ -29,25 +29,43 @@ sram16x16 is a 16-word by 16-bit synchronous single-port SRAM hard macro for IHP
 
 ## Results
 
-RESULTS_TABLE
+Every figure comes from the schematic with the kit's corner models and estimated wire loads; nothing is
+drawn or extracted yet. Each names the run that made it; `doc/runs.rst` has the details.
+
+| Figure | Limit | Result | Run |
+|---|---|---|---|
+| Write and read back, 4 words at 50 MHz, 0.9 V (`readwrite_typical`) | 0 errors | 0 at tt; 0 at ss and ff | `make readwrite`; `make readwrite-corners` |
+| March X, 16 words at 50 MHz (`march_x`) | 0 errors, every corner, 0.9 and 1.32 V | MARCH_RESULT | `signoff sim signoff/sram16x16.toml march`; every corner in CI |
+| Write time, CLK rise to both storage nodes past VDD/2 | 4.5 ns | 3.05 ns tt, 3.93 ns ss, 2.53 ns ff (0.9 V) | `make readwrite`, `make readwrite-corners` |
+| Read SNM (`rsnm`), 0.9 V | at least 70 mV | 156.7 mV (ff) worst | `make margins` |
+| Write trip (`write_trip`), 0.9 V | at least 120 mV | 528.3 mV (ff) worst | `make margins` |
+| N-curve mu/sigma, 0.9 V, 50 samples | at least 5 | read 9.90, write 7.48 (ss) worst | `make margins` |
+| N-curve mu/sigma, 0.8 V (stretch) | at least 5 | read 7.25, write 5.43 (ss) worst | `make margins` |
+| Standby current, ff, 1.32 V, 85 C | 1 uA | 0.646 uA | `signoff sim signoff/sram16x16.toml standby` |
+| Supply current, tt, 1.2 V, 20 MHz (`supply_current`) | 30 uA | **84.0 uA, unmet** (pending; `doc/failures.rst`) | `signoff sim signoff/sram16x16.toml power --corner tt` |
+| Sense amplifier offset after trim (`sa_offset_trimmed`) | 4 mV | OFFSET_RESULT | CI (40 samples a corner) |
+| Trim step spread and largest gap between codes | 1.6 times, 8 mV | 1.19 times, 5.94 mV (ss) | `make sense-steps` |
+| Read access time against the Python model | 15% | not built yet (pending) | |
+| Control logic: self-checking bench, unknown bits after reset | 0, 0 | 0, 0 | `signoff sim signoff/sram16x16.toml logic` |
+| ctrl through the flow: route violations, worst slack | 0; at least 0 | 0; setup 15.35 ns, hold 3.93 ns (slow library) | `signoff sim signoff/sram16x16.toml flow` |
 
 ## Quick start
 
-The project needs these tools on PATH: `signoff` (the project's sign-off tool), ngspice, xschem, Yosys, Icarus Verilog and OpenROAD with the flow in `$FLOW_HOME`, and the IHP SG13G2 kit under `$PDK_ROOT`. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off.
+The project needs these tools on PATH: `signoff` (the project's sign-off tool), ngspice, xschem, Yosys, Icarus Verilog and OpenROAD with the flow in `$FLOW_HOME`, and the IHP SG13G2 kit under `$PDK_ROOT`. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which `make test` prints at its end.
 
-Write and read back four words at 0.9 V, typical corner, on the whole macro as transistors:
+Write and read back four words (a checkerboard, then its inverse) at 0.9 V, typical corner, on the whole macro as transistors; about 10 minutes:
 
 ```
 make readwrite
 ```
 
-Build everything from source, run the unit tests and the whole sign-off (the command that CI runs):
+Build everything from source, run the unit tests and the whole sign-off (the command that CI runs); about TIME_CI minutes on 8 cores:
 
 ```
 make test
 ```
 
-Both install nothing by themselves. `.ci/run` installs the Python packages of `requirements.txt` (numpy, pytest) and the Debian packages that it uses, then calls `make test`.
+Each installs what it needs first (`make setup`: the Python packages of `requirements.txt`, and patch and gawk from Debian where they are missing). `.ci/run` installs the same and calls `make test`.
 
 ## Layout of the project
 
@@ -56,7 +74,7 @@ Both install nothing by themselves. `.ci/run` installs the Python packages of `r
 | `xschem/` | Leaf cells: bitcell, precharge, wdrv, sa, trim, doutlat, predec, rowdrv, timing |
 | `spice/` | The levels above them: column, the wire-load estimates, and array, rowdec and the top cell, which `scripts/gen_netlists.py` types out |
 | `rtl/` | ctrl in SystemVerilog and a behavioural model of the macro's pins |
-| `benches/` | ngspice benches; readwrite, march, power and standby are typed out by `scripts/gen_benches.py` |
+| `benches/` | ngspice benches; readwrite, march, power, standby and reset are typed out by `scripts/gen_benches.py` |
 | `sram16x16/` | Python product code: the production trim procedure, its ngspice tester, the margin measurements |
 | `tests/` | pytest tests, the logic benches, planted faults |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
