@@ -166,7 +166,7 @@ compute them from W and the finger count (for one finger, as = ad = W x 0.34 um 
      - 0 errors
      - ``make readwrite``, ``make readwrite-corners``
    * - March X, 16 words, 50 MHz
-     - MARCH_RESULT
+     - 0 errors at all five corners, 0.9 and 1.32 V
      - 0 errors
      - ``signoff sim signoff/sram16x16.toml march``; every corner in CI
    * - Write time (CLK rise to both storage nodes past VDD/2), 0.9 V
@@ -198,9 +198,9 @@ compute them from W and the finger count (for one finger, as = ad = W x 0.34 um 
      - 30 uA
      - ``signoff sim signoff/sram16x16.toml power --corner tt``
    * - Sense amplifier offset after trim
-     - OFFSET_RESULT
+     - at most 2.52 mV (ff, 1.32 V, 85 C), 4 samples at each of eight crossings
      - 4 mV
-     - CI, 40 samples a corner
+     - ``make periphery-crossings``; 40 samples a corner in CI
    * - Trim LSB
      - 4.33 (sf, fs) to 5.17 mV (tt)
      - at most 7 mV

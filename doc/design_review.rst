@@ -43,9 +43,9 @@ Where a test is not built yet, the item stands in ``signoff/pending``.
      - blocks a row
      - Inputs change at CLK fall, no tstep caps the step, only the nodes read are saved, and ctrl keeps seven
        flip-flops. The March bench's time follows from a measured run.
-     - ``readwrite`` and ``march`` print ``timepoints``. A March run at tt took 31 minutes at 0.9 V (22,391
-       timepoints) and 35 at 1.32 V (23,880) beside six other runs on 8 cores, so the bench's limit is 55
-       minutes. ``readwrite`` at tt took 11 minutes (5,212 timepoints). CI's time is in the README.
+     - ``readwrite`` and ``march`` print ``timepoints``. March runs took 31 to 37 minutes at 0.9 V (about
+       22,400 timepoints) and 35 to 42 at 1.32 V (about 23,800) beside six to nine other runs on 8 cores, so
+       the bench's limit is 70 minutes. ``readwrite`` at tt took 11 minutes (5,212 timepoints). CI's time is in the README.
    * - R5
      - One kit flip-flop for each data bit costs about 0.7 pJ a cycle and breaks the supply-current limit.
      - blocks a row

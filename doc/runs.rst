@@ -266,22 +266,64 @@ Each run below is ``signoff sim signoff/sram16x16.toml BENCH`` on the schematic 
      - 35
    * - march
      - ss, 0.9 V
-     - MSS_E
+     - 0
      - 
-     - MSS_B
-     - MSS_T
-     - MSS_M
+     - 0.0001
+     - 22,318
+     - 36
    * - march
      - ff, 0.9 V
-     - MFF_E
+     - 0
      - 
-     - MFF_B
-     - MFF_T
-     - MFF_M
+     - 1.20
+     - 22,538
+     - 35
+   * - march
+     - sf, 0.9 V
+     - 0
+     - 
+     - 0.31
+     - 22,392
+     - 37
+   * - march
+     - fs, 0.9 V
+     - 0
+     - 
+     - 0.0035
+     - 22,392
+     - 37
+   * - march
+     - ss, 1.32 V
+     - 0
+     - 
+     - 0.00006
+     - 23,659
+     - 42
+   * - march
+     - ff, 1.32 V
+     - 0
+     - 
+     - 1.01
+     - 23,891
+     - 41
+   * - march
+     - sf, 1.32 V
+     - 0
+     - 
+     - 0.26
+     - 23,633
+     - 41
+   * - march
+     - fs, 1.32 V
+     - 0
+     - 
+     - 0.0019
+     - 23,947
+     - 42
 
 (1) Run before the latch supply switch of the sense amplifier was moved to the delayed enable (attempt 3 in
-``doc/failures.rst``); every other run is of the current design. Minutes are wall time with six other
-ngspice runs on the machine's 8 cores. readwrite runs at reltol = 1e-4, the accuracy that its write time and
+``doc/failures.rst``); every other run is of the current design. Minutes are wall time with six to nine
+other ngspice runs on the machine's 8 cores. readwrite runs at reltol = 1e-4, the accuracy that its write time and
 bitline history need; march runs at reltol = 1e-3 to keep its 101 cycles within time, so its bitline history
 is a functional check beside readwrite's figure, and its inputs change 1.5 ns or more from any clock edge,
 far beyond the 15% that this setting can put on a delay of a few nanoseconds.
