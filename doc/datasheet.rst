@@ -168,7 +168,7 @@ compute them from W and the finger count (for one finger, as = ad = W x 0.34 um 
    * - March X, 16 words, 50 MHz
      - 0 errors at all five corners, 0.9 and 1.32 V
      - 0 errors
-     - ``signoff sim signoff/sram16x16.toml march``; every corner in CI
+     - CI (``make test``)
    * - Write time (CLK rise to both storage nodes past VDD/2), 0.9 V
      - 3.05 ns tt, 3.93 ns ss, 2.53 ns ff
      - 4.5 ns
@@ -198,9 +198,9 @@ compute them from W and the finger count (for one finger, as = ad = W x 0.34 um 
      - 30 uA
      - ``signoff sim signoff/sram16x16.toml power --corner tt``
    * - Sense amplifier offset after trim
-     - at most 2.52 mV (ff, 1.32 V, 85 C), 4 samples at each of eight crossings
+     - at most 2.55 mV, 40 samples at each corner; at most 2.52 mV, 4 samples at each of eight crossings
      - 4 mV
-     - ``make periphery-crossings``; 40 samples a corner in CI
+     - CI (``make test``); ``make periphery-crossings``
    * - Trim LSB
      - 4.33 (sf, fs) to 5.17 mV (tt)
      - at most 7 mV

@@ -3,6 +3,7 @@
 
 Needs matplotlib, which CI does not install: the plots are drawn by hand and committed.
 """
+import subprocess
 import sys
 from pathlib import Path
 
@@ -64,9 +65,61 @@ def trim_steps(folder, output):
     print(f"wrote {output}")
 
 
+WAVE_NODES = ("v(CLK)", "v(xdut.WL0)", "v(xdut.WL1)", "v(xdut.WL3)", "v(xdut.BL0)", "v(xdut.BLB0)", "v(xdut.SAE)", "v(Q0)")
+
+
+def readwrite_wave(run, scratch, output):
+    """Rerun the deck of make readwrite with a few more nodes saved, and draw a write and a read of bit 0."""
+    deck = run / "spec/readwrite/tt_vdd_0.9/run.sp"
+    cells = run / "spec/readwrite/tt_vdd_0.9/cells.spice"
+    init = run / "spice/.spiceinit"
+    for path in (deck, cells, init):
+        if not path.is_file():
+            sys.exit(f"missing run data: {path} (run make readwrite first)")
+    scratch.mkdir(parents=True, exist_ok=True)
+    (scratch / ".spiceinit").write_text(init.read_text())
+    (scratch / "cells.spice").write_text(cells.read_text())
+    lines = deck.read_text().splitlines()
+    body = []
+    for line in lines:
+        body.append(line)
+        if line.strip() == "run":
+            body.append("wrdata wave.txt " + " ".join(WAVE_NODES))
+    text = "\n".join(body) + "\n"
+    text = text.replace(".control", ".save " + " ".join(WAVE_NODES) + "\n.control", 1)
+    (scratch / "run.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=scratch, capture_output=True, text=True)
+    if result.returncode != 0 or not (scratch / "wave.txt").is_file():
+        sys.exit(f"ngspice failed in {scratch}")
+    data = np.loadtxt(scratch / "wave.txt")
+    time = data[:, 0] * 1e9
+    columns = {name: data[:, 2 * k + 1] for k, name in enumerate(WAVE_NODES)}
+    # cycles 4 (write row 3), 5 (read row 0) and 6 (read row 1) of the readwrite sequence, 20 ns a cycle
+    window = (time > 78) & (time < 142)
+    figure, axes = plt.subplots(4, 1, figsize=(6.4, 5.6), dpi=100, sharex=True)
+    axes[0].plot(time[window], columns["v(CLK)"][window], lw=1, label="CLK")
+    axes[0].plot(time[window], columns["v(xdut.SAE)"][window], lw=1, label="SAE")
+    axes[1].plot(time[window], columns["v(xdut.WL0)"][window], lw=1, label="WL0")
+    axes[1].plot(time[window], columns["v(xdut.WL1)"][window], lw=1, label="WL1")
+    axes[1].plot(time[window], columns["v(xdut.WL3)"][window], lw=1, label="WL3")
+    axes[2].plot(time[window], columns["v(xdut.BL0)"][window], lw=1, label="BL0")
+    axes[2].plot(time[window], columns["v(xdut.BLB0)"][window], lw=1, label="BLB0")
+    axes[3].plot(time[window], columns["v(Q0)"][window], lw=1, label="Q0")
+    for axis in axes:
+        axis.set_ylabel("V")
+        axis.legend(fontsize=7, loc="upper right")
+    axes[-1].set_xlabel("time (ns)")
+    axes[0].set_title("Write of row 3, reads of rows 0 and 1, tt, 0.9 V, 50 MHz, schematic")
+    figure.tight_layout()
+    figure.savefig(output)
+    print(f"wrote {output}")
+
+
 PLOTS = {
     "butterfly": lambda root: butterfly(root / "build/margins/corners/spec/butterfly", root / "doc/img/butterfly.png"),
     "trim": lambda root: trim_steps(root / "build/sense", root / "doc/img/trim_steps.png"),
+    "readwrite": lambda root: readwrite_wave(root / "build/readwrite", root / "build/plots/readwrite",
+                                             root / "doc/img/readwrite.png"),
 }
 
 

@@ -35,8 +35,8 @@ drawn or extracted yet. Each names the run that made it; `doc/runs.rst` has the 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
 | Write and read back, 4 words at 50 MHz, 0.9 V (`readwrite_typical`) | 0 errors | 0 at tt; 0 at ss and ff | `make readwrite`; `make readwrite-corners` |
-| March X, 16 words at 50 MHz (`march_x`) | 0 errors, every corner, 0.9 and 1.32 V | 0 errors at all five corners, 0.9 and 1.32 V | `signoff sim signoff/sram16x16.toml march`; every corner in CI |
-| Reset during a write and a read, unaddressed words read back (`reset_during_access`) | 0 errors | 0 at ss and ff | `signoff sim signoff/sram16x16.toml reset --corner ss,ff`; tt, ss and ff in CI |
+| March X, 16 words at 50 MHz (`march_x`) | 0 errors, every corner, 0.9 and 1.32 V | 0 errors at all five corners, 0.9 and 1.32 V | CI (`make test`) |
+| Reset during a write and a read, unaddressed words read back (`reset_during_access`) | 0 errors | 0 at tt, ss and ff | CI (`make test`) |
 | Write time, CLK rise to both storage nodes past VDD/2 | 4.5 ns | 3.05 ns tt, 3.93 ns ss, 2.53 ns ff (0.9 V) | `make readwrite`, `make readwrite-corners` |
 | Read SNM (`rsnm`), 0.9 V | at least 70 mV | 156.7 mV (ff) worst | `make margins` |
 | Write trip (`write_trip`), 0.9 V | at least 120 mV | 528.3 mV (ff) worst | `make margins` |
@@ -44,7 +44,7 @@ drawn or extracted yet. Each names the run that made it; `doc/runs.rst` has the 
 | N-curve mu/sigma, 0.8 V (stretch) | at least 5 | read 7.25, write 5.43 (ss) worst | `make margins` |
 | Standby current, ff, 1.32 V, 85 C | 1 uA | 0.646 uA | `signoff sim signoff/sram16x16.toml standby` |
 | Supply current, tt, 1.2 V, 20 MHz (`supply_current`) | 30 uA | **84.0 uA, unmet** (pending; `doc/failures.rst`) | `signoff sim signoff/sram16x16.toml power --corner tt` |
-| Sense amplifier offset after trim (`sa_offset_trimmed`) | 4 mV | at most 2.52 mV (ff, 1.32 V, 85 C) on 4 samples at each of eight crossings | `make periphery-crossings`; 40 samples a corner in CI |
+| Sense amplifier offset after trim (`sa_offset_trimmed`) | 4 mV | at most 2.55 mV on 40 samples at each corner (raw offset up to 20.6 mV); at most 2.52 mV on 4 samples at each of eight crossings | CI (`make test`); `make periphery-crossings` |
 | Trim step spread and largest gap between codes | 1.6 times, 8 mV | 1.19 times, 5.94 mV (ss) | `make sense-steps` |
 | Read access time against the Python model | 15% | not built yet (pending) | |
 | Control logic: self-checking bench, unknown bits after reset | 0, 0 | 0, 0 | `signoff sim signoff/sram16x16.toml logic` |
@@ -60,7 +60,7 @@ Write and read back four words (a checkerboard, then its inverse) at 0.9 V, typi
 make readwrite
 ```
 
-Build everything from source, run the unit tests and the whole sign-off (the command that CI runs); about 90 minutes on 8 cores:
+Build everything from source, run the unit tests and the whole sign-off (the command that CI runs); 87 minutes on 8 cores in the last CI run:
 
 ```
 make test
