@@ -214,6 +214,13 @@ compute them from W and the finger count (for one finger, as = ad = W x 0.34 um 
      - at least 1 ns
      - ``make periphery-crossings``
 
+.. figure:: img/readwrite.png
+
+   A write of row 3 and reads of rows 0 and 1 at 50 MHz, tt, 0.9 V: the word line rises after the decode delay
+   and falls at CLK fall, the written or read bitline swings fully while it is high, SAE fires after the word
+   line has fallen, and Q0 follows the word read (schematic, the deck of ``make readwrite`` rerun by
+   ``python3 scripts/plot_datasheet.py readwrite`` with these nodes saved).
+
 .. figure:: img/butterfly.png
 
    Read butterfly of the bit cell at every corner, 0.9 V, WL = VDD and WLB = 0 (schematic, ``make margins``).
