@@ -45,7 +45,8 @@ Where a test is not built yet, the item stands in ``signoff/pending``.
        flip-flops. The March bench's time follows from a measured run.
      - ``readwrite`` and ``march`` print ``timepoints``. March runs took 31 to 37 minutes at 0.9 V (about
        22,400 timepoints) and 35 to 42 at 1.32 V (about 23,800) beside six to nine other runs on 8 cores, so
-       the bench's limit is 70 minutes; in CI they took 38 to 47 minutes, and CI 87 minutes in all. ``readwrite`` at tt took 11 minutes (5,212 timepoints). CI's time is in the README.
+       the bench's limit is 70 minutes; in CI they took 38 to 47 minutes. ``readwrite`` at tt took 10
+       minutes (5,200 timepoints). CI's time (87 minutes) is in the README.
    * - R5
      - One kit flip-flop for each data bit costs about 0.7 pJ a cycle and breaks the supply-current limit.
      - blocks a row

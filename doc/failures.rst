@@ -138,14 +138,14 @@ Supply current
 Supply current three times the limit
    ``signoff sim signoff/sram16x16.toml power --corner tt`` (tt, 1.2 V, 20 MHz, alternating read and write of
    checkerboard words, schematic with estimated wire loads) measured 123 uA with the first sense amplifier and
-   93.1 uA with the second cut, against 30 uA. A copy of the bench with each block on its own supply source
-   gave, for the second cut: sense amplifiers 55.1 uA, timing 12.9, bitline precharge rails 8.5, ctrl 4.5,
+   93.1 uA with the second cut, against 30 uA. A scratch copy of that run's deck with each block on its own
+   supply source (its generator is not committed, so this breakdown can't be rerun from the project) gave, for the second cut: sense amplifiers 55.1 uA, timing 12.9, bitline precharge rails 8.5, ctrl 4.5,
    trim 4.2, output latches 3.1, write drivers 2.6, row decoder 2.1 and array 0.1 uA. The plan's budget gave
    the sense amplifiers, trim and output latches 2.5 uA together. The cause is the double-tail sense amplifier:
    both first-stage nodes (about 57 fF each, mostly the 3.2 um2 second-stage inputs) fall and are restored in
    every read, one output (about 50 fF) swings, and the latch supply switch turned on with SAE while the tail
    waited for the trim kick, so current ran from the supply through the latch into the still-on reset devices
-   for the whole tail delay. A sense column alone drew 318 fC a read at tt, 1.2 V.
+   for the whole tail delay. A scratch deck of one sense column (not committed) drew 318 fC a read at tt, 1.2 V.
 
    Attempts, each a power run at tt, 1.2 V and a trim run at tt and ss with 8 mismatch samples:
 
@@ -155,7 +155,7 @@ Supply current three times the limit
       also delayed (attempt 3) it gave 61.5 uA and a trimmed offset of 3.08 mV against 4 mV, too close to the
       limit for 40 samples at five corners, and the range of +/-30 mV would be near its end at ff, whose raw
       sigma is the largest. Not kept.
-   3. Supply switch turned on by the delayed tail enable, through a minimum inverter, so no current path
+   3. Supply switch turned on by the delayed tail enable, through an inverter of 0.3 um devices, so no current path
       exists while both first-stage nodes are high: 84.0 uA, with raw and trimmed offsets as before (trimmed
       at most 2.20 mV on 16 samples). Kept. The split bench then gave the sense amplifiers 45.8 uA.
 

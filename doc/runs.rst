@@ -328,8 +328,8 @@ bitline history need; march runs at reltol = 1e-3 to keep its 101 cycles within 
 is a functional check beside readwrite's figure, and its inputs change 1.5 ns or more from any clock edge,
 far beyond the 15% that this setting can put on a delay of a few nanoseconds.
 
-``power`` at tt, 1.2 V gave 84.0 uA against 30 uA, with every bit read back right. A copy of the bench with each
-block on its own supply source gave: sense amplifiers 45.8 uA, timing 12.9, bitline precharge rails 8.5, ctrl
+``power`` at tt, 1.2 V gave 84.0 uA against 30 uA, with every bit read back right. A scratch copy of that run's deck
+with each block on its own supply source (its generator is not committed) gave: sense amplifiers 45.8 uA, timing 12.9, bitline precharge rails 8.5, ctrl
 4.5, trim 4.3, output latches 3.1, write drivers 2.6, row decoder 2.1 and array 0.1 uA. The attempts to bring
 it down are in ``doc/failures.rst``.
 

@@ -259,7 +259,7 @@ C {devices/lab_pin.sym} 20 770 2 0 {name=ldb1a lab=VDD}
 C {devices/lab_pin.sym} -20 800 0 0 {name=ldb1b lab=SAED}
 C {devices/lab_pin.sym} 20 830 2 0 {name=ldb1c lab=SAEDB}
 C {devices/lab_pin.sym} 20 800 2 0 {name=ldb1d lab=VDD}
-T {turns the latch supply on after the tail, minimum size} -40 845 0 0 0.2 0.2 {}
+T {turns the latch supply on after the tail; 0.3 um, it drives only that gate} -40 845 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 800 0 0 {name=MNDB
 l=0.13u
 w=0.3u
@@ -272,4 +272,4 @@ C {devices/lab_pin.sym} 320 770 2 0 {name=ldb2a lab=SAEDB}
 C {devices/lab_pin.sym} 280 800 0 0 {name=ldb2b lab=SAED}
 C {devices/lab_pin.sym} 320 830 2 0 {name=ldb2c lab=VSS}
 C {devices/lab_pin.sym} 320 800 2 0 {name=ldb2d lab=VSS}
-T {turns the latch supply on after the tail, minimum size} 260 845 0 0 0.2 0.2 {}
+T {turns the latch supply on after the tail; 0.3 um, it drives only that gate} 260 845 0 0 0.2 0.2 {}
