@@ -35,9 +35,10 @@ test: setup all unit-tests
 unit-tests: setup
 	PYTHONPATH=. $(PYTHON) -m pytest -q tests
 
-# The macro's main job: a write and read back at 0.9 V, typical corner
+# The macro's main job: a write and read back at 0.9 V, typical corner, with its verdict and waveform
 readwrite: setup all
-	signoff sim signoff/sram16x16.toml readwrite --corner tt --out build/readwrite
+	-signoff sim signoff/sram16x16.toml readwrite --corner tt --out build/readwrite
+	$(PYTHON) scripts/readwrite_result.py build/readwrite
 
 # readwrite at the slow and fast corners: write time and bitline history (recorded in doc/runs.rst)
 readwrite-corners: all

@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-"""Draw the datasheet's plots from the run folders of signoff sim and make sense-steps.
-
-Needs matplotlib, which CI does not install: the plots are drawn by hand and committed.
-"""
-import subprocess
+"""Draw the datasheet's plots from the run folders of signoff sim and make sense-steps."""
 import sys
 from pathlib import Path
 
@@ -65,36 +61,21 @@ def trim_steps(folder, output):
     print(f"wrote {output}")
 
 
-WAVE_NODES = ("v(CLK)", "v(xdut.WL0)", "v(xdut.WL1)", "v(xdut.WL3)", "v(xdut.BL0)", "v(xdut.BLB0)", "v(xdut.SAE)", "v(Q0)")
+WAVE_NODES = ("v(CLK)", "v(xdut.WL0)", "v(xdut.WL1)", "v(xdut.WL3)", "v(xdut.BL0)", "v(xdut.BLB0)", "v(xdut.SAE)",
+              "v(Q0)")
 
 
-def readwrite_wave(run, scratch, output):
-    """Rerun the deck of make readwrite with a few more nodes saved, and draw a write and a read of bit 0."""
-    deck = run / "spec/readwrite/tt_vdd_0.9/run.sp"
-    cells = run / "spec/readwrite/tt_vdd_0.9/cells.spice"
-    init = run / "spice/.spiceinit"
-    for path in (deck, cells, init):
-        if not path.is_file():
-            sys.exit(f"missing run data: {path} (run make readwrite first)")
-    scratch.mkdir(parents=True, exist_ok=True)
-    (scratch / ".spiceinit").write_text(init.read_text())
-    (scratch / "cells.spice").write_text(cells.read_text())
-    lines = deck.read_text().splitlines()
-    body = []
-    for line in lines:
-        body.append(line)
-        if line.strip() == "run":
-            body.append("wrdata wave.txt " + " ".join(WAVE_NODES))
-    text = "\n".join(body) + "\n"
-    text = text.replace(".control", ".save " + " ".join(WAVE_NODES) + "\n.control", 1)
-    (scratch / "run.sp").write_text(text)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=scratch, capture_output=True, text=True)
-    if result.returncode != 0 or not (scratch / "wave.txt").is_file():
-        sys.exit(f"ngspice failed in {scratch}")
-    data = np.loadtxt(scratch / "wave.txt")
+def readwrite_wave(path, output):
+    """A write and two reads of bit 0 from the wave file that the readwrite deck writes."""
+    if not path.is_file():
+        sys.exit(f"missing run data: {path} (run make readwrite first)")
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] != 2 * len(WAVE_NODES):
+        sys.exit(f"expected {len(WAVE_NODES)} signals in {path}")
     time = data[:, 0] * 1e9
     columns = {name: data[:, 2 * k + 1] for k, name in enumerate(WAVE_NODES)}
-    # cycles 4 (write row 3), 5 (read row 0) and 6 (read row 1) of the readwrite sequence, 20 ns a cycle
+
+    # cycles 4 (write row 3), 5 (read row 0) and 6 (read row 1), 20 ns a cycle
     window = (time > 78) & (time < 142)
     figure, axes = plt.subplots(4, 1, figsize=(6.4, 5.6), dpi=100, sharex=True)
     axes[0].plot(time[window], columns["v(CLK)"][window], lw=1, label="CLK")
@@ -111,6 +92,7 @@ def readwrite_wave(run, scratch, output):
     axes[-1].set_xlabel("time (ns)")
     axes[0].set_title("Write of row 3, reads of rows 0 and 1, tt, 0.9 V, 50 MHz, schematic")
     figure.tight_layout()
+    output.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(output)
     print(f"wrote {output}")
 
@@ -118,7 +100,7 @@ def readwrite_wave(run, scratch, output):
 PLOTS = {
     "butterfly": lambda root: butterfly(root / "build/margins/corners/spec/butterfly", root / "doc/img/butterfly.png"),
     "trim": lambda root: trim_steps(root / "build/sense", root / "doc/img/trim_steps.png"),
-    "readwrite": lambda root: readwrite_wave(root / "build/readwrite", root / "build/plots/readwrite",
+    "readwrite": lambda root: readwrite_wave(root / "build/readwrite/spec/readwrite/tt_vdd_0.9/readwrite_wave.txt",
                                              root / "doc/img/readwrite.png"),
 }
 
