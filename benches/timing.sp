@@ -1,56 +1,142 @@
-timing bench of sram16x16: phase generator and one row driver
+timing bench of sram16x16: phase generator, one row and one column
 .include $ROOT/spice/wireload.sp
+.include $ROOT/spice/column.sp
+.include $ROOT/build/spice/ctrl.sp
 
-* supply and a read cycle's register outputs
+* Gate loads of one column or row, from benches/gate_loads.sp at ss, 0.9 V (lo) and ff, 1.32 V (hi),
+* interpolated on the supply
+.param c_sae_lo = 0.82f c_sae_hi = 0.94f
+.param c_pre_lo = 0.74f c_pre_hi = 0.89f
+.param c_eq_lo = 0.18f c_eq_hi = 0.21f
+.param c_wde_lo = 1.90f c_wde_hi = 2.10f
+.param c_dck_lo = 0.93f c_dck_hi = 1.06f
+.param c_wl_lo = 0.39f c_wl_hi = 0.41f
+.param c_wlb_lo = 0.43f c_wlb_hi = 0.54f
+.param c_wlen_lo = 1.05f c_wlen_hi = 0.94f
+.param supply_pos = {(vdd - 0.9) / 0.42}
+
 vdd SUPPLY 0 {vdd}
-vrd rd_s 0 {vdd}
-rrd rd_s RD 1k
-vwr wr_s 0 0
-rwr wr_s WR 1k
-vts ts_s 0 0
-rts ts_s TS 1k
+vload LOADS 0 {vdd}
 
-* 50 MHz clock with 150 ps edges through 500 ohm
-vclk clk_s 0 pulse(0 {vdd} 1n 150p 150p 9.85n 20n)
+* 50 MHz clock with 150 ps edges through 500 ohm; cycles: reset, write 0, read, split read
+vclk clk_s 0 pulse(0 {vdd} 5n 150p 150p 9.85n 20n)
 rclk clk_s CLK 500
+vrst rst_s 0 pwl(0 0 15n 0 15.15n {vdd})
+rrst rst_s RST_N 1k
+vce ce_s 0 pwl(0 0 15n 0 15.15n {vdd})
+rce ce_s CE 1k
+vwe we_s 0 pwl(0 0 15n 0 15.15n {vdd} 35n {vdd} 35.15n 0)
+rwe we_s WE 1k
+vts ts_s 0 pwl(0 0 55n 0 55.15n {vdd} 75n {vdd} 75.15n 0)
+rts ts_s TSPLIT 1k
+rd D 0 1k
 
+xctrl CLK RST_N CE WE TSPLIT 0 0 0 0 RA3 RA2 RA1 RA0 RD WR TS SUPPLY 0 ctrl
 xtiming CLK RD WR TS PRE_N EQ_N WLEN WDE SAE DCK SUPPLY 0 timing
 
-* one selected row: both predecoded lines high
+* the selected row and the 15 others on WLEN
 xrow SUPPLY SUPPLY WLEN WL WLB SUPPLY 0 rowdrv
-cwl WL 0 {c_wordline}
-cwlb WLB 0 {c_wordline}
+cwlen WLEN 0 {15 * (c_wlen_lo + (c_wlen_hi - c_wlen_lo) * supply_pos) + c_row_net}
+cwl WL 0 {15 * (c_wl_lo + (c_wl_hi - c_wl_lo) * supply_pos) + c_wordline}
+cwlb WLB 0 {15 * (c_wlb_lo + (c_wlb_hi - c_wlb_lo) * supply_pos) + c_wordline}
 
-* estimated loads of the other stages: 15 more row gates on WLEN, and per net 16 columns of gates and wire
-cwlen WLEN 0 {15*0.9f + c_row_net}
-cpre PRE_N 0 {16*2*0.9f + c_column_net}
-ceq EQ_N 0 {16*0.45f + c_column_net}
-cwde WDE 0 {16*3f + c_column_net}
-csae SAE 0 {16*3f + c_column_net}
-cdck DCK 0 {16*1.5f + c_column_net}
+* one column with its 16 cells, cell 0 on the selected row, trim at code 8
+xcol BL BLB D Q PRE_N EQ_N WDE SAE DCK RST_N SUPPLY 0 0 0 SUPPLY SUPPLY SUPPLY 0 column
+xcell0 BL BLB WL WLB SUPPLY 0 bitcell
+xcell1 BL BLB 0 SUPPLY SUPPLY 0 bitcell
+xcell2 BL BLB 0 SUPPLY SUPPLY 0 bitcell
+xcell3 BL BLB 0 SUPPLY SUPPLY 0 bitcell
+xcell4 BL BLB 0 SUPPLY SUPPLY 0 bitcell
+xcell5 BL BLB 0 SUPPLY SUPPLY 0 bitcell
+xcell6 BL BLB 0 SUPPLY SUPPLY 0 bitcell
+xcell7 BL BLB 0 SUPPLY SUPPLY 0 bitcell
+xcell8 BL BLB 0 SUPPLY SUPPLY 0 bitcell
+xcell9 BL BLB 0 SUPPLY SUPPLY 0 bitcell
+xcell10 BL BLB 0 SUPPLY SUPPLY 0 bitcell
+xcell11 BL BLB 0 SUPPLY SUPPLY 0 bitcell
+xcell12 BL BLB 0 SUPPLY SUPPLY 0 bitcell
+xcell13 BL BLB 0 SUPPLY SUPPLY 0 bitcell
+xcell14 BL BLB 0 SUPPLY SUPPLY 0 bitcell
+xcell15 BL BLB 0 SUPPLY SUPPLY 0 bitcell
+cbl BL 0 {c_bitline}
+cblb BLB 0 {c_bitline}
+* every cell set, so that none starts at VDD/2
+.ic v(xcell0.q)={vdd} v(xcell0.qb)=0
+.ic v(xcell1.q)=0 v(xcell1.qb)={vdd}
+.ic v(xcell2.q)={vdd} v(xcell2.qb)=0
+.ic v(xcell3.q)=0 v(xcell3.qb)={vdd}
+.ic v(xcell4.q)={vdd} v(xcell4.qb)=0
+.ic v(xcell5.q)=0 v(xcell5.qb)={vdd}
+.ic v(xcell6.q)={vdd} v(xcell6.qb)=0
+.ic v(xcell7.q)=0 v(xcell7.qb)={vdd}
+.ic v(xcell8.q)={vdd} v(xcell8.qb)=0
+.ic v(xcell9.q)=0 v(xcell9.qb)={vdd}
+.ic v(xcell10.q)={vdd} v(xcell10.qb)=0
+.ic v(xcell11.q)=0 v(xcell11.qb)={vdd}
+.ic v(xcell12.q)={vdd} v(xcell12.qb)=0
+.ic v(xcell13.q)=0 v(xcell13.qb)={vdd}
+.ic v(xcell14.q)={vdd} v(xcell14.qb)=0
+.ic v(xcell15.q)=0 v(xcell15.qb)={vdd}
+xqload qload Q LOADS 0 sg13g2_inv_1
+cq Q 0 10f
 
-.save v(CLK) v(WLEN) v(WL) v(PRE_N) v(SAE) v(DCK) v(SUPPLY)
-.tran 10p 22n
+* the 15 other columns on the column nets
+cpre PRE_N 0 {15 * (c_pre_lo + (c_pre_hi - c_pre_lo) * supply_pos) + c_column_net}
+ceq EQ_N 0 {15 * (c_eq_lo + (c_eq_hi - c_eq_lo) * supply_pos) + c_column_net}
+cwde WDE 0 {15 * (c_wde_lo + (c_wde_hi - c_wde_lo) * supply_pos) + c_column_net}
+csae SAE 0 {15 * (c_sae_lo + (c_sae_hi - c_sae_lo) * supply_pos) + c_column_net}
+cdck DCK 0 {15 * (c_dck_lo + (c_dck_hi - c_dck_lo) * supply_pos) + c_column_net}
+
+.save v(CLK) v(WLEN) v(WL) v(PRE_N) v(EQ_N) v(SAE) v(DCK) v(SUPPLY) v(xcol.out) v(xcol.outb)
+.save v(xcell0.q) v(xcell0.qb)
+.tran 10p 85n
 .control
 run
 let vhalf = v(SUPPLY)[0] / 2
-meas tran t_wlen trig v(CLK) val=$&vhalf rise=1 targ v(WLEN) val=$&vhalf rise=1
-meas tran t_wl_off trig v(CLK) val=$&vhalf fall=1 targ v(WL) val=$&vhalf fall=1
-meas tran t_pre_on trig v(CLK) val=$&vhalf fall=1 targ v(PRE_N) val=$&vhalf fall=1
-meas tran t_sae_on trig v(CLK) val=$&vhalf fall=1 targ v(SAE) val=$&vhalf rise=1
-meas tran t_sae_off trig v(CLK) val=$&vhalf fall=1 targ v(SAE) val=$&vhalf fall=1
-meas tran t_dck_off trig v(CLK) val=$&vhalf fall=1 targ v(DCK) val=$&vhalf fall=1
+let settled = 0.9 * v(SUPPLY)[0]
+
+* write cycle: CLK rises at 25 ns and falls at 35 ns
+meas tran t_write_q trig v(CLK) val=$&vhalf rise=1 td=24n targ v(xcell0.q) val=$&vhalf fall=1 td=24n
+meas tran t_write_qb trig v(CLK) val=$&vhalf rise=1 td=24n targ v(xcell0.qb) val=$&vhalf rise=1 td=24n
+meas tran t_wl_off_write trig v(CLK) val=$&vhalf fall=1 td=34n targ v(WL) val=$&vhalf fall=1 td=34n
+meas tran t_pre_on_write trig v(CLK) val=$&vhalf fall=1 td=34n targ v(PRE_N) val=$&vhalf fall=1 td=34n
+meas tran t_dck_on trig v(CLK) val=$&vhalf rise=1 td=24n targ v(DCK) val=$&vhalf rise=1 td=24n
+meas tran t_dck_off trig v(CLK) val=$&vhalf fall=1 td=34n targ v(DCK) val=$&vhalf fall=1 td=34n
+
+* read cycle: CLK rises at 45 ns and falls at 55 ns
+meas tran t_wlen trig v(CLK) val=$&vhalf rise=1 td=44n targ v(WLEN) val=$&vhalf rise=1 td=44n
+meas tran t_wl_off trig v(CLK) val=$&vhalf fall=1 td=54n targ v(WL) val=$&vhalf fall=1 td=54n
+meas tran t_pre_on trig v(CLK) val=$&vhalf fall=1 td=54n targ v(PRE_N) val=$&vhalf fall=1 td=54n
+meas tran t_sae_on trig v(CLK) val=$&vhalf fall=1 td=54n targ v(SAE) val=$&vhalf rise=1 td=54n
+meas tran t_sae_off trig v(CLK) val=$&vhalf fall=1 td=54n targ v(SAE) val=$&vhalf fall=1 td=54n
+let out_split = abs(v(xcol.out) - v(xcol.outb))
+meas tran t_decision trig v(CLK) val=$&vhalf fall=1 td=54n targ out_split val=$&settled rise=1 td=54n
+
+* split read: CLK rises at 65 ns; equalize must stay off and precharge on to the end of the cycle
+meas tran eq_min min v(EQ_N) from=67n to=84.5n
+meas tran pre_max max v(PRE_N) from=67n to=84.5n
+
+let write_time_ns = 1e9 * max(t_write_q, t_write_qb)
 let decode_delay_ns = 1e9 * t_wlen
-let precharge_after_wl_ns = 1e9 * (t_pre_on - t_wl_off)
+let precharge_after_wl_ns = 1e9 * min(t_pre_on - t_wl_off, t_pre_on_write - t_wl_off_write)
 let precharge_after_sae_ns = 1e9 * (t_pre_on - t_sae_on)
+let decision_before_precharge_ns = 1e9 * (t_pre_on - t_decision)
 let sae_after_wl_ns = 1e9 * (t_sae_on - t_wl_off)
 let sae_end_ns = 1e9 * t_sae_off
-let latch_after_wl_ns = 1e9 * (t_dck_off - t_wl_off)
+let latch_after_wl_ns = 1e9 * (t_dck_off - t_wl_off_write)
+let latch_close_ns = 1e9 * t_dck_on
+let split_eq_off = eq_min / v(SUPPLY)[0]
+let split_pre_on = 1 - pre_max / v(SUPPLY)[0]
+echo "write_time_ns = $&write_time_ns"
 echo "decode_delay_ns = $&decode_delay_ns"
 echo "precharge_after_wl_ns = $&precharge_after_wl_ns"
 echo "precharge_after_sae_ns = $&precharge_after_sae_ns"
+echo "decision_before_precharge_ns = $&decision_before_precharge_ns"
 echo "sae_after_wl_ns = $&sae_after_wl_ns"
 echo "sae_end_ns = $&sae_end_ns"
 echo "latch_after_wl_ns = $&latch_after_wl_ns"
+echo "latch_close_ns = $&latch_close_ns"
+echo "split_eq_off = $&split_eq_off"
+echo "split_pre_on = $&split_pre_on"
 .endc
 .end

@@ -59,7 +59,7 @@ Where a test is not built yet, the item stands in ``signoff/pending``.
      - blocks a row
      - Raw offset sigma at most 6 mV, a range of at least +/-27 mV, a step of at most 7 mV, a step spread of at
        most 1.6 times, a symmetric range of +/-7.5 steps, and a trim whose step tracks.
-     - ``make trim-steps`` (step and range at all 16 codes at every corner) and the row ``sa_offset_trimmed``.
+     - ``make sense-steps`` (step and range at all 16 codes at every corner) and the row ``sa_offset_trimmed``.
    * - R7
      - A trim procedure that raises an error on dies that can be trimmed: an offset just past the range, or a
        step error at the 7 to 8 carry.
@@ -121,7 +121,7 @@ Where a test is not built yet, the item stands in ``signoff/pending``.
      - fails dies
      - The largest gap between adjacent codes, carry error included, is budgeted at 8 mV. The measured largest
        gap is 5.94 mV (ss), the carry error at most 0.39 LSB (fs).
-     - ``make trim-steps`` (``doc/runs.rst``).
+     - ``make sense-steps`` (``doc/runs.rst``).
    * - C4
      - Reset during an access clears the address while the word line enable is still up, so word line 0
        pulses with another row's data on the bitlines.

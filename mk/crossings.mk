@@ -9,3 +9,10 @@ CROSSINGS_JOBS ?= 2
 periphery-crossings: all
 	signoff sim signoff/sram16x16.toml timing bitload $(CROSSINGS) --out $(CROSSINGS_OUT)/blocks -j $(CROSSINGS_JOBS)
 	signoff sim signoff/sram16x16.toml trim $(CROSSINGS) --samples 4 --out $(CROSSINGS_OUT)/trim -j $(CROSSINGS_JOBS)
+
+# Column and row blocks on their own short benches at the same crossings (outside CI)
+BLOCK_BENCHES = precharge wdrv predec
+
+.PHONY: block-crossings
+block-crossings: leaves
+	signoff sim signoff/sram16x16.toml $(BLOCK_BENCHES) $(CROSSINGS) --out $(CROSSINGS_OUT)/column_row -j $(CROSSINGS_JOBS)

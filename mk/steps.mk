@@ -10,13 +10,14 @@ step-compare: $(STEP_RUNS)
 build/steps/readwrite_%.sp: scripts/gen_benches.py
 	$(PYTHON) scripts/gen_benches.py steps build/steps
 
-# Run one variant at tt, 0.9 V or ff, 1.32 V, timing the CPU of the whole run
+# Run one variant at tt, 0.9 V or ff, 1.32 V, timing the CPU of the whole run. A variant that misses a
+# row still counts: its figures go in the table, and a run that did not finish fails there.
 build/steps/%_tt.done: build/steps/readwrite_%.sp | macro leaves
-	/usr/bin/time -f "%U %S" -o build/steps/$*_tt.cpu signoff sim signoff/sram16x16.toml readwrite \
+	-/usr/bin/time -f "%U %S" -o build/steps/$*_tt.cpu signoff sim signoff/sram16x16.toml readwrite \
 		-D readwrite_deck=build/steps/readwrite_$*.sp --corner tt --out build/steps/$*_tt -j 1
 	@touch $@
 
 build/steps/%_ff.done: build/steps/readwrite_%.sp | macro leaves
-	/usr/bin/time -f "%U %S" -o build/steps/$*_ff.cpu signoff sim signoff/sram16x16.toml readwrite \
+	-/usr/bin/time -f "%U %S" -o build/steps/$*_ff.cpu signoff sim signoff/sram16x16.toml readwrite \
 		-D readwrite_deck=build/steps/readwrite_$*.sp --corner ff --at vdd=1.32 --out build/steps/$*_ff -j 1
 	@touch $@

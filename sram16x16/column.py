@@ -1,85 +1,157 @@
-# Sense column testbench in ngspice
+# Sense column on the tester's path
 
 import os
+import re
 
 from sram16x16.spicesession import Session, SimulationError
 
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+# Cells of the column and the timing block, taken from the build when the bench does not list them
+CELLS = ("precharge", "wdrv", "sa", "trim", "doutlat", "timing")
+
 COLUMN_DECK = """\
-* sense column under test
+* sense column on the tester's path, split read
 {header}
 {netlists}
+.include {root}/spice/wireload.sp
+.include {root}/spice/column.sp
 vdd vdd 0 {{vdd}}
-* precharge rails and bitlines
+
+* precharge rails forced by the tester
 vt rail_t 0 {{vdd}}
 vc rail_c 0 {{vdd}}
-xpret bl 0 rail_t vdd sg13_lv_pmos w=0.6u l=0.13u
-xprec blb 0 rail_c vdd sg13_lv_pmos w=0.6u l=0.13u
-cbl bl 0 20f
-cblb blb 0 20f
-* sense enable edge (10 to 90 %) of 0.12 ns at ff to 0.3 ns at ss, as the macro's driver gives
-* (schematic, transients of this deck at ss and ff)
-.param sae_high={sae_width}n
-vsaen saen 0 pulse({{vdd}} 0 {sae_rise}n {edge}n {edge}n {{sae_high}} 100n)
-xdrvp sae saen vdd vdd sg13_lv_pmos w=4u l=0.13u
-xdrvn sae saen 0 0 sg13_lv_nmos w=2u l=0.13u
-csae sae 0 {sae_load}f
-* output latch cleared before every read. RST_N is high at the operating point to give
-* the node inside the set stack a DC path.
+
+* register outputs of a split read
+vrd rd_s 0 0
+rrd rd_s rd 1k
+vwr wr_s 0 0
+rwr wr_s wr 1k
+vts ts_s 0 {{vdd}}
+rts ts_s ts 1k
+
+* clock high at the operating point, then the falling edge that starts SAE
+vclk clk_s 0 pwl(0 {{vdd}} {clock_fall}n {{vdd}} {clock_end}n 0)
+rclk clk_s clk 500
+
+* output latch cleared before the clock falls
 vrst rst_n 0 pwl(0 {{vdd}} 0.02n {{vdd}} 0.07n 0 0.17n 0 0.22n {{vdd}})
+
 * trim bits
 vb3 t3 0 0
 vb2 t2 0 0
 vb1 t1 0 0
 vb0 t0 0 0
-xsa bl blb sae out outb ta tb vdd 0 sa
-xtrim ta tb sae t3 t2 t1 t0 vdd 0 trim
-xlat out outb sae rst_n q vdd 0 doutlat
-* load as sg13g2_inv_1 and 10 fF
+
+xtiming clk rd wr ts pre_n eq_n wlen wde sae dck vdd 0 timing
+xcolumn bl blb 0 q pre_n eq_n wde sae dck rst_n t3 t2 t1 t0 rail_t rail_c vdd 0 column
+
+* bitlines: 16 cells and their wire
+cbl bl 0 20f
+cblb blb 0 20f
+
+* other 15 columns and 16 rows as estimated gate loads, with the column wire
+cpre pre_n 0 {{15*2*0.9f + c_column_net}}
+ceq eq_n 0 {{15*0.45f + c_column_net}}
+cwde wde 0 {{15*3f + c_column_net}}
+csae sae 0 {{15*9f + c_column_net}}
+cdck dck 0 {{15*1.5f + c_column_net}}
+cwlen wlen 0 {{16*0.9f + c_row_net}}
+
+* Q load as sg13g2_inv_1 and 10 fF
 xloadp qload q vdd vdd sg13_lv_pmos w=1.12u l=0.13u
 xloadn qload q 0 0 sg13_lv_nmos w=0.74u l=0.13u
 cq q 0 10f
-.save v(q)
+.save v(q) v(sae) v(bl) v(blb) v(rail_t) v(rail_c) v({tail})
 * Off devices with no current leave the first Newton solve singular now and then. Start the
 * operating point with gmin stepping, which converges at every read.
 .option noopiter
 .end
 """
 
+CLOCK_FALL = 0.4
+CLOCK_EDGE = 0.15
+CALIBRATION_NS = 14.0
+SETTLE_NS = 0.5
+RATIO_SPLIT = 0.004
 
-SAE_RISE = 0.3
-SAE_EDGE = 0.2
-SAE_LOAD = 60
+# Gate of the amplifier's tail device inside the column, where the split is taken
+TAIL_GATE = "xcolumn.xsa.saed"
 
 
-# Shortest SAE high time that the timing block gives at this supply
-def sae_high_ns(vdd):
-    return 3.6 if vdd < 1.0 else 1.8
-
-
-# Q is sampled after SAE has fallen, so the read also checks that Q holds
-def stop_time(sae_width):
-    return SAE_RISE + 2 * SAE_EDGE + sae_width + 0.4
+def netlist_lines(netlists, build=None):
+    """The given include lines, and an include from the build for each cell that they lack."""
+    build = build or os.path.join(ROOT, "build", "xschem")
+    text = netlists.lower()
+    for path in re.findall(r"^\s*\.include\s+(\S+)", netlists, re.MULTILINE | re.IGNORECASE):
+        if not os.path.exists(path):
+            raise SimulationError(f"missing netlist {path}")
+        with open(path) as handle:
+            text += handle.read().lower()
+    lines = [netlists]
+    for cell in CELLS:
+        if f".subckt {cell} " in text:
+            continue
+        path = os.path.join(build, f"{cell}.spice")
+        if not os.path.exists(path):
+            raise SimulationError(f"missing {path}: run make leaves")
+        lines.append(f".include {path}")
+    return "\n".join(lines)
 
 
 class ColumnTester:
-    """One column of sa, trim and doutlat behind the tester calls."""
+    """One macro column and the timing block in a split read, behind the tester calls."""
 
     def __init__(self, folder, header, netlists, vdd, column=0, stop_ns=None, environment=None):
         self.vdd = vdd
         self.column = column
-        sae_width = sae_high_ns(vdd)
         self.fixed_stop = stop_ns
-        self.stop_ns = stop_ns or stop_time(sae_width)
+        self.stop_ns = stop_ns or CALIBRATION_NS
         self.rails = (vdd, vdd)
         self.code = None
         self.reads = 0
         self.undecided = 0
+        self.sae_rise_ns = None
+        self.sae_fall_ns = None
+        self.tail_on_ns = None
+        self.temperature = None
+        self.split_ratio = None
         deck = os.path.join(folder, "column.sp")
         with open(deck, "w") as handle:
             handle.write(COLUMN_DECK.format(
-                header=header, netlists=netlists, sae_rise=SAE_RISE, edge=SAE_EDGE, sae_width=sae_width,
-                sae_load=SAE_LOAD))
+                header=header, netlists=netlist_lines(netlists), root=ROOT, clock_fall=CLOCK_FALL,
+                clock_end=CLOCK_FALL + CLOCK_EDGE, tail=TAIL_GATE))
         self.session = Session("column.sp", folder, environment)
+        self.calibrate()
+
+    # Time SAE and measure the split that reaches the amplifier when its tail turns on
+    def calibrate(self):
+        saved = self.rails
+        self.set_rails(self.vdd + RATIO_SPLIT / 2, self.vdd - RATIO_SPLIT / 2)
+        self.session.command(f"tran 50p {CALIBRATION_NS}n")
+        half = self.vdd / 2
+        rise = self.measure(f"when v(sae)={half} rise=1")
+        fall = self.measure(f"when v(sae)={half} fall=1")
+        tail = self.measure(f"when v({TAIL_GATE})={half} rise=1")
+        inputs = self.measure(f"find v(bl) at={tail}") - self.measure(f"find v(blb) at={tail}")
+        forced = self.measure(f"find v(rail_t) at={tail}") - self.measure(f"find v(rail_c) at={tail}")
+        self.sae_rise_ns = rise * 1e9
+        self.tail_on_ns = tail * 1e9
+        self.sae_fall_ns = fall * 1e9
+        self.split_ratio = inputs / forced
+        if not self.fixed_stop:
+            self.stop_ns = round(self.sae_fall_ns + SETTLE_NS, 2)
+        if saved:
+            self.set_rails(*saved)
+
+    def measure(self, expression):
+        try:
+            text = self.session.command(f"meas tran probe_result {expression}")
+        except SimulationError as error:
+            raise SimulationError(f"no value for {expression} in the calibration read ({error})") from None
+        if "probe_result" not in text or "failed" in text.lower():
+            raise SimulationError(f"no value for {expression} in the calibration read")
+        return self.session.value("probe_result")
 
     def set_rails(self, vpre_t, vpre_c):
         self.session.command(f"alter vt dc={vpre_t:.6f}", f"alter vc dc={vpre_c:.6f}")
@@ -92,25 +164,36 @@ class ColumnTester:
             self.session.command(*lines)
             self.code = code
 
-    # One split read, Q sampled at the end of the run
+    # One split read, Q sampled once SAE has ended
     def read(self):
         self.reads += 1
         self.session.command(f"tran 50p {self.stop_ns}n")
         q = self.session.value("v(q)[length(v(q))-1]")
+        sae = self.session.value("v(sae)[length(v(sae))-1]")
+        if sae > 0.1 * self.vdd:
+            raise SimulationError(f"SAE at {sae:.3f} V has not ended at {self.stop_ns} ns")
         if not -0.2 * self.vdd < q < 1.2 * self.vdd:
             raise SimulationError(f"Q at {q:.3f} V is outside the rails")
         if 0.2 * self.vdd < q < 0.8 * self.vdd:
             self.undecided += 1
         return int(q > 0.5 * self.vdd) << self.column
 
-    # New supply in the same session, so the sample keeps its mismatch
-    def set_supply(self, vdd):
-        sae_width = sae_high_ns(vdd)
-        self.session.command(f"alterparam vdd={vdd}", f"alterparam sae_high={sae_width}n", "reset")
-        self.stop_ns = self.fixed_stop or stop_time(sae_width)
-        self.vdd = vdd
+    # New supply or temperature in the same session, so the sample keeps its mismatch
+    def set_conditions(self, vdd=None, temperature=None):
+        commands = []
+        if vdd is not None:
+            commands += [f"alterparam vdd={vdd}", "reset"]
+            self.vdd = vdd
+
+        # Set the temperature after any reset, which would restore the deck's own
+        if temperature is not None:
+            self.temperature = temperature
+        if self.temperature is not None:
+            commands.append(f"option temp={self.temperature}")
+        self.session.command(*commands)
         self.code = None
-        self.rails = None
+        self.rails = (self.vdd, self.vdd)
+        self.calibrate()
 
     def close(self):
         self.session.close()

@@ -10,27 +10,43 @@ from sram16x16.offset import OffsetError, find_offset
 from sram16x16.spicesession import SimulationError
 from sram16x16.trim import TrimError, find_codes, rails
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TRIM_SPLIT = 0.004
 RAW_WINDOW = 0.060
-SAG_SUPPLIES = (0.9, 1.2, 1.32)
 
 
 def progress(text):
     print(f"trim: {text}", flush=True)
 
 
-def netlist_lines(netlist):
-    """Include the listed cells, and the output latch from the build when it is not listed."""
-    lines = [f".include {netlist}"]
-    with open(netlist) as handle:
-        listed = handle.read().lower()
-    if ".subckt doutlat " not in listed:
-        latch = os.path.join(ROOT, "build", "xschem", "doutlat.spice")
-        if not os.path.exists(latch):
-            raise SimulationError(f"missing {latch}: run make leaves")
-        lines.append(f".include {latch}")
-    return "\n".join(lines)
+ENVIRONMENT = ("SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+
+
+class SetupError(RuntimeError):
+    pass
+
+
+def signoff_environment(environment):
+    """The bench's settings from signoff, with a clear error when it runs outside signoff."""
+    missing = [name for name in ENVIRONMENT if not environment.get(name)]
+    if missing:
+        raise SetupError(
+            "missing environment " + ", ".join(missing) + ": the trim bench runs under signoff, "
+            "for example signoff sim signoff/sram16x16.toml trim --corner tt")
+    try:
+        vdd = float(environment["SIGNOFF_VDD"])
+    except ValueError:
+        raise SetupError(f"SIGNOFF_VDD = {environment['SIGNOFF_VDD']!r} is not a number") from None
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not os.path.isfile(environment[name]):
+            raise SetupError(f"{name} names {environment[name]}, which does not exist")
+    return {
+        "folder": environment["SIGNOFF_DIR"],
+        "vdd": vdd,
+        "header": f".include {environment['SIGNOFF_HEADER']}",
+        "netlists": f".include {environment['SIGNOFF_NETLIST']}",
+        "corner": environment.get("SIGNOFF_CORNER", "?"),
+        "seed": environment.get("SIGNOFF_SEED", "?"),
+    }
 
 
 class CachedTester:
@@ -58,11 +74,6 @@ class CachedTester:
             self.known[key] = self.tester.read()
         return self.known[key]
 
-    def set_supply(self, vdd):
-        self.tester.set_supply(vdd)
-        self.vdd = vdd
-        self.known.clear()
-
 
 def reader(tester, code):
     def read(split):
@@ -79,7 +90,7 @@ def window(read, edge, outer):
     return (0.0, edge) if read(edge) else (edge, outer)
 
 
-def measure(tester, sag=False):
+def measure(tester):
     tester = CachedTester(tester)
     codes = find_codes(tester, tester.vdd, split=TRIM_SPLIT, columns=[tester.column], log=progress)
     code = codes[tester.column]
@@ -96,32 +107,28 @@ def measure(tester, sag=False):
     progress(f"codes 7 and 8 at {middle[0] * 1e3:+.2f} and {middle[1] * 1e3:+.2f} mV")
     results = {"offset_raw_mv": abs(raw) * 1e3, "offset_trimmed_mv": abs(trimmed) * 1e3}
 
-    # Same code across the supply range
-    if sag:
-        for supply in SAG_SUPPLIES:
-            tester.set_supply(supply)
-            offset = find_offset(reader(tester, code), -RAW_WINDOW, RAW_WINDOW, 10)
-            name = f"offset_sag_{int(round(supply * 100))}_mv"
-            results[name] = offset * 1e3
-            progress(f"code {code} at {supply} V leaves {offset * 1e3:+.3f} mV")
     return code, results
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="sense amplifier trim bench")
-    parser.add_argument("--sag", action="store_true", help="also hold the code across 0.9 to 1.32 V")
-    arguments = parser.parse_args(argv)
+    parser = argparse.ArgumentParser(description="sense amplifier trim bench on the tester's path, run by signoff")
+    parser.parse_args(argv)
 
-    folder = os.environ["SIGNOFF_DIR"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    header = f".include {os.environ['SIGNOFF_HEADER']}"
+    try:
+        setup = signoff_environment(os.environ)
+    except SetupError as error:
+        print(f"trim bench: {error}", file=sys.stderr, flush=True)
+        return 2
     start = time.time()
-    progress(f"corner {os.environ.get('SIGNOFF_CORNER', '?')} sample {os.environ.get('SIGNOFF_SEED', '?')} at {vdd} V")
+    progress(f"corner {setup['corner']} sample {setup['seed']} at {setup['vdd']} V")
 
     tester = None
     try:
-        tester = ColumnTester(folder, header, netlist_lines(os.environ["SIGNOFF_NETLIST"]), vdd)
-        code, results = measure(tester, sag=arguments.sag)
+        tester = ColumnTester(setup["folder"], setup["header"], setup["netlists"], setup["vdd"])
+        progress(f"SAE at {tester.sae_rise_ns:.3f} ns, tail on at {tester.tail_on_ns:.3f} ns, "
+                 f"SAE off at {tester.sae_fall_ns:.3f} ns")
+        code, results = measure(tester)
+        results = {"split_ratio": tester.split_ratio, **results}
     except (TrimError, OffsetError, SimulationError, OSError) as error:
         print(f"trim bench failed: {error}", file=sys.stderr, flush=True)
         return 1

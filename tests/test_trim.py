@@ -45,7 +45,7 @@ def linear(raw, step=STEP, carry=0.0):
     return offset
 
 
-RESOLUTION = 0.004 / 8 / 2 ** 3
+RESOLUTION = 0.004 / 8
 
 
 def assert_best(code, offset):
@@ -93,12 +93,35 @@ def test_garbled_value(value):
         find_codes(SyntheticTester(offsets, garble=(5, value)), VDD)
 
 
+class BackwardTester(SyntheticTester):
+    """Column 2 reads 1 below its offset and 0 above it, at every read."""
+
+    def read(self):
+        q = super().read()
+        return q ^ (1 << 2)
+
+
 def test_garbled_split_order():
-    # Column 2 reads 1 at the negative split and 0 at zero
     offsets = {column: linear(0.001) for column in range(16)}
-    tester = SyntheticTester(offsets, garble=(4, 0xFFFF))
-    with pytest.raises(TrimError, match="garbled read: column"):
-        find_codes(tester, VDD)
+    with pytest.raises(TrimError, match="garbled read: column 2"):
+        find_codes(BackwardTester(offsets), VDD, log=print)
+
+
+def test_single_glitch_is_outvoted():
+    # Read 20 returns every bit set once, which a vote of three reads overrules
+    offsets = {column: linear(-0.030 + 0.004 * column) for column in range(16)}
+    tester = SyntheticTester(offsets, garble=(20, 0xFFFF))
+    codes = find_codes(tester, VDD, log=print)
+    for column, offset in offsets.items():
+        assert_best(codes[column], offset)
+
+
+def test_read_count():
+    offsets = {column: linear(-0.030 + 0.004 * column) for column in range(16)}
+    tester = SyntheticTester(offsets)
+    find_codes(tester, VDD, log=print)
+    print("reads", tester.reads)
+    assert tester.reads <= 60
 
 
 def residual_table(first, second):
@@ -118,10 +141,12 @@ def residual_table(first, second):
     (0.0030, 0.0010, 8),
     (-0.0025, -0.0005, 8),
     (-0.0005, -0.0025, 7),
-    (0.0029, -0.0026, 8),
-    (0.0026, -0.0029, 7),
-    (-0.0029, -0.0027, 8),
-    (0.0027, 0.0029, 7),
+    (0.0031, -0.0024, 8),
+    (0.0024, -0.0031, 7),
+    (-0.0031, -0.0024, 8),
+    (-0.0024, -0.0031, 7),
+    (0.0024, 0.0031, 7),
+    (0.0031, 0.0024, 8),
 ])
 def test_unequal_residuals(first, second, expected):
     tester = SyntheticTester({5: residual_table(first, second)})

@@ -13,7 +13,7 @@ C {devices/iopin.sym} -600 -250 0 0 {name=p6 lab=VPRE_C}
 C {devices/iopin.sym} -600 -220 0 0 {name=p7 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPT
 l=0.13u
-w=0.6u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -23,10 +23,10 @@ C {devices/lab_pin.sym} 20 -30 2 0 {name=l1 lab=VPRE_T}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=PRE_N}
 C {devices/lab_pin.sym} 20 30 2 0 {name=l3 lab=BL}
 C {devices/lab_pin.sym} 20 0 2 0 {name=l4 lab=VDD}
-T {restores 20 fF within 10 mV in under 1 ns at ss} -40 45 0 0 0.2 0.2 {}
+T {restores BL after a full-swing write within 5 ns at ss, 0.9 V} -40 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MPC
 l=0.13u
-w=0.6u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -39,7 +39,7 @@ C {devices/lab_pin.sym} 320 0 2 0 {name=l8 lab=VDD}
 T {same as MPT, equal loads on both rails} 260 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MPE
 l=0.13u
-w=0.3u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -49,4 +49,4 @@ C {devices/lab_pin.sym} 620 -30 2 0 {name=l9 lab=BLB}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l10 lab=EQ_N}
 C {devices/lab_pin.sym} 620 30 2 0 {name=l11 lab=BL}
 C {devices/lab_pin.sym} 620 0 2 0 {name=l12 lab=VDD}
-T {equalizer, half width, only removes the last split} 560 45 0 0 0.2 0.2 {}
+T {minimum, only removes the last split} 560 45 0 0 0.2 0.2 {}

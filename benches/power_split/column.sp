@@ -1,0 +1,169 @@
+power split: one column and its 16 cells, driven by ctrl, timing and the row decoder
+.include $ROOT/spice/wireload.sp
+.include $ROOT/spice/rowdec.sp
+.include $ROOT/build/spice/ctrl.sp
+
+* Gate loads of one column or row (benches/gate_loads.sp), interpolated on the supply
+.param c_sae_lo = 0.82f c_sae_hi = 0.94f
+.param c_pre_lo = 0.74f c_pre_hi = 0.89f
+.param c_eq_lo = 0.18f c_eq_hi = 0.21f
+.param c_wde_lo = 1.90f c_wde_hi = 2.10f
+.param c_dck_lo = 0.93f c_dck_hi = 1.06f
+.param c_wl_lo = 0.39f c_wl_hi = 0.41f
+.param c_wlb_lo = 0.43f c_wlb_hi = 0.54f
+.param supply_pos = {(vdd - 0.9) / 0.42}
+.param c_wl_cell = {c_wl_lo + (c_wl_hi - c_wl_lo) * supply_pos}
+.param c_wlb_cell = {c_wlb_lo + (c_wlb_hi - c_wlb_lo) * supply_pos}
+
+vload LOADS 0 {vdd}
+
+* pins as in the supply-current bench: 20 MHz, read and write alternating, checkerboard words
+vclk clk_s 0 pulse(0 {vdd} 4.9250n 0.1500n 0.1500n 24.8500n 50.0000n)
+rclk clk_s CLK 500
+vrst_n rst_n_s 0 pwl(0 0 30.0000n 0 30.1500n {vdd})
+rrst_n rst_n_s RST_N 1k
+vce ce_s 0 pwl(0 0 30.0000n 0 30.1500n {vdd})
+rce ce_s CE 1k
+vwe we_s 0 pwl(0 0 80.0000n 0 80.1500n {vdd} 130.0000n {vdd} 130.1500n 0 180.0000n 0 180.1500n {vdd} 230.0000n {vdd} 230.1500n 0 280.0000n 0 280.1500n {vdd} 330.0000n {vdd} 330.1500n 0 380.0000n 0 380.1500n {vdd} 430.0000n {vdd} 430.1500n 0 480.0000n 0 480.1500n {vdd} 530.0000n {vdd} 530.1500n 0 580.0000n 0 580.1500n {vdd} 630.0000n {vdd} 630.1500n 0 680.0000n 0 680.1500n {vdd})
+rwe we_s WE 1k
+va3 a3_s 0 pwl(0 0)
+ra3 a3_s A3 1k
+va2 a2_s 0 pwl(0 0 80.0000n 0 80.1500n {vdd} 130.0000n {vdd} 130.1500n 0 180.0000n 0 180.1500n {vdd} 230.0000n {vdd} 230.1500n 0 280.0000n 0 280.1500n {vdd} 330.0000n {vdd} 330.1500n 0 380.0000n 0 380.1500n {vdd} 430.0000n {vdd} 430.1500n 0 480.0000n 0 480.1500n {vdd} 530.0000n {vdd} 530.1500n 0 580.0000n 0 580.1500n {vdd} 630.0000n {vdd} 630.1500n 0 680.0000n 0 680.1500n {vdd})
+ra2 a2_s A2 1k
+va1 a1_s 0 pwl(0 0 230.0000n 0 230.1500n {vdd} 430.0000n {vdd} 430.1500n 0 630.0000n 0 630.1500n {vdd})
+ra1 a1_s A1 1k
+va0 a0_s 0 pwl(0 0 130.0000n 0 130.1500n {vdd} 230.0000n {vdd} 230.1500n 0 330.0000n 0 330.1500n {vdd} 430.0000n {vdd} 430.1500n 0 530.0000n 0 530.1500n {vdd} 630.0000n {vdd} 630.1500n 0)
+ra0 a0_s A0 1k
+vtsplit tsplit_s 0 0
+rtsplit tsplit_s TSPLIT 1k
+vd0 d0_s 0 pwl(0 0 106.5000n 0 106.6500n {vdd} 206.5000n {vdd} 206.6500n 0 306.5000n 0 306.6500n {vdd} 406.5000n {vdd} 406.6500n 0 506.5000n 0 506.6500n {vdd} 606.5000n {vdd} 606.6500n 0)
+rd0 d0_s D0 1k
+vd1 d1_s 0 pwl(0 {vdd} 106.5000n {vdd} 106.6500n 0 206.5000n 0 206.6500n {vdd} 306.5000n {vdd} 306.6500n 0 406.5000n 0 406.6500n {vdd} 506.5000n {vdd} 506.6500n 0 606.5000n 0 606.6500n {vdd})
+rd1 d1_s D1 1k
+
+* ctrl, timing and the row decoder, each on a supply of its own
+vctrl VCTRL 0 {vdd}
+vtiming VTIMING 0 {vdd}
+vrowdec VROWDEC 0 {vdd}
+xctrl CLK RST_N CE WE TSPLIT A3 A2 A1 A0 RA3 RA2 RA1 RA0 RD WR TS VCTRL 0 ctrl
+xtiming CLK RD WR TS PRE_N EQ_N WLEN WDE SAE DCK VTIMING 0 timing
+xrowdec RA3 RA2 RA1 RA0 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 WLB0 WLB1 WLB2 WLB3 WLB4 WLB5 WLB6 WLB7 WLB8 WLB9 WLB10 WLB11 WLB12 WLB13 WLB14 WLB15 VROWDEC 0 rowdec
+
+* word lines: wire and the gates of the 15 other cells of each row
+cwl0 WL0 0 {c_wordline + 15 * c_wl_cell}
+cwlb0 WLB0 0 {c_wordline + 15 * c_wlb_cell}
+cwl1 WL1 0 {c_wordline + 15 * c_wl_cell}
+cwlb1 WLB1 0 {c_wordline + 15 * c_wlb_cell}
+cwl2 WL2 0 {c_wordline + 15 * c_wl_cell}
+cwlb2 WLB2 0 {c_wordline + 15 * c_wlb_cell}
+cwl3 WL3 0 {c_wordline + 15 * c_wl_cell}
+cwlb3 WLB3 0 {c_wordline + 15 * c_wlb_cell}
+cwl4 WL4 0 {c_wordline + 15 * c_wl_cell}
+cwlb4 WLB4 0 {c_wordline + 15 * c_wlb_cell}
+cwl5 WL5 0 {c_wordline + 15 * c_wl_cell}
+cwlb5 WLB5 0 {c_wordline + 15 * c_wlb_cell}
+cwl6 WL6 0 {c_wordline + 15 * c_wl_cell}
+cwlb6 WLB6 0 {c_wordline + 15 * c_wlb_cell}
+cwl7 WL7 0 {c_wordline + 15 * c_wl_cell}
+cwlb7 WLB7 0 {c_wordline + 15 * c_wlb_cell}
+cwl8 WL8 0 {c_wordline + 15 * c_wl_cell}
+cwlb8 WLB8 0 {c_wordline + 15 * c_wlb_cell}
+cwl9 WL9 0 {c_wordline + 15 * c_wl_cell}
+cwlb9 WLB9 0 {c_wordline + 15 * c_wlb_cell}
+cwl10 WL10 0 {c_wordline + 15 * c_wl_cell}
+cwlb10 WLB10 0 {c_wordline + 15 * c_wlb_cell}
+cwl11 WL11 0 {c_wordline + 15 * c_wl_cell}
+cwlb11 WLB11 0 {c_wordline + 15 * c_wlb_cell}
+cwl12 WL12 0 {c_wordline + 15 * c_wl_cell}
+cwlb12 WLB12 0 {c_wordline + 15 * c_wlb_cell}
+cwl13 WL13 0 {c_wordline + 15 * c_wl_cell}
+cwlb13 WLB13 0 {c_wordline + 15 * c_wlb_cell}
+cwl14 WL14 0 {c_wordline + 15 * c_wl_cell}
+cwlb14 WLB14 0 {c_wordline + 15 * c_wlb_cell}
+cwl15 WL15 0 {c_wordline + 15 * c_wl_cell}
+cwlb15 WLB15 0 {c_wordline + 15 * c_wlb_cell}
+
+* the 15 other columns on the column nets, with the nets' wire
+cpre PRE_N 0 {15 * (c_pre_lo + (c_pre_hi - c_pre_lo) * supply_pos) + c_column_net}
+ceq EQ_N 0 {15 * (c_eq_lo + (c_eq_hi - c_eq_lo) * supply_pos) + c_column_net}
+cwde WDE 0 {15 * (c_wde_lo + (c_wde_hi - c_wde_lo) * supply_pos) + c_column_net}
+csae SAE 0 {15 * (c_sae_lo + (c_sae_hi - c_sae_lo) * supply_pos) + c_column_net}
+cdck DCK 0 {15 * (c_dck_lo + (c_dck_hi - c_dck_lo) * supply_pos) + c_column_net}
+
+* column 0, each block on a supply of its own, trim at code 8
+vrails VRAIL 0 {vdd}
+vwdrv VWDRV 0 {vdd}
+vsa VSA 0 {vdd}
+vtrim VTRIM 0 {vdd}
+vdoutlat VDOUTLAT 0 {vdd}
+varray VARRAY 0 {vdd}
+xpre BL BLB PRE_N EQ_N VRAIL VRAIL VRAIL precharge
+xwdrv BL BLB D0 DCK WDE VWDRV 0 wdrv
+xsa BL BLB SAE OUT OUTB TA TB VSA 0 sa
+xtrim TA TB SAE T3 0 0 0 VTRIM 0 trim
+xdoutlat OUT OUTB SAE RST_N Q VDOUTLAT 0 doutlat
+rt3 T3 LOADS 1k
+xqload qload Q LOADS 0 sg13g2_inv_1
+cq Q 0 10f
+cbl BL 0 {c_bitline}
+cblb BLB 0 {c_bitline}
+xcell0 BL BLB WL0 WLB0 VARRAY 0 bitcell
+xcell1 BL BLB WL1 WLB1 VARRAY 0 bitcell
+xcell2 BL BLB WL2 WLB2 VARRAY 0 bitcell
+xcell3 BL BLB WL3 WLB3 VARRAY 0 bitcell
+xcell4 BL BLB WL4 WLB4 VARRAY 0 bitcell
+xcell5 BL BLB WL5 WLB5 VARRAY 0 bitcell
+xcell6 BL BLB WL6 WLB6 VARRAY 0 bitcell
+xcell7 BL BLB WL7 WLB7 VARRAY 0 bitcell
+xcell8 BL BLB WL8 WLB8 VARRAY 0 bitcell
+xcell9 BL BLB WL9 WLB9 VARRAY 0 bitcell
+xcell10 BL BLB WL10 WLB10 VARRAY 0 bitcell
+xcell11 BL BLB WL11 WLB11 VARRAY 0 bitcell
+xcell12 BL BLB WL12 WLB12 VARRAY 0 bitcell
+xcell13 BL BLB WL13 WLB13 VARRAY 0 bitcell
+xcell14 BL BLB WL14 WLB14 VARRAY 0 bitcell
+xcell15 BL BLB WL15 WLB15 VARRAY 0 bitcell
+
+* cells set to the checkerboard, bit 0
+.ic v(xcell0.q)={vdd} v(xcell0.qb)=0
+.ic v(xcell1.q)=0 v(xcell1.qb)={vdd}
+.ic v(xcell2.q)={vdd} v(xcell2.qb)=0
+.ic v(xcell3.q)=0 v(xcell3.qb)={vdd}
+.ic v(xcell4.q)={vdd} v(xcell4.qb)=0
+.ic v(xcell5.q)=0 v(xcell5.qb)={vdd}
+.ic v(xcell6.q)={vdd} v(xcell6.qb)=0
+.ic v(xcell7.q)=0 v(xcell7.qb)={vdd}
+.ic v(xcell8.q)={vdd} v(xcell8.qb)=0
+.ic v(xcell9.q)=0 v(xcell9.qb)={vdd}
+.ic v(xcell10.q)={vdd} v(xcell10.qb)=0
+.ic v(xcell11.q)=0 v(xcell11.qb)={vdd}
+.ic v(xcell12.q)={vdd} v(xcell12.qb)=0
+.ic v(xcell13.q)=0 v(xcell13.qb)={vdd}
+.ic v(xcell14.q)={vdd} v(xcell14.qb)=0
+.ic v(xcell15.q)=0 v(xcell15.qb)={vdd}
+
+.option reltol=1e-3
+.save i(vrails) i(vwdrv) i(vsa) i(vtrim) i(vdoutlat) i(varray) v(Q) v(CLK)
+.tran 0.1n 755n
+.control
+run
+meas tran i_rails avg i(vrails) from=155n to=755n
+let i_rails_ua = -1e6 * i_rails
+echo "i_rails_ua = $&i_rails_ua"
+meas tran i_wdrv avg i(vwdrv) from=155n to=755n
+let i_wdrv_ua = -1e6 * i_wdrv
+echo "i_wdrv_ua = $&i_wdrv_ua"
+meas tran i_sa avg i(vsa) from=155n to=755n
+let i_sa_ua = -1e6 * i_sa
+echo "i_sa_ua = $&i_sa_ua"
+meas tran i_trim avg i(vtrim) from=155n to=755n
+let i_trim_ua = -1e6 * i_trim
+echo "i_trim_ua = $&i_trim_ua"
+meas tran i_doutlat avg i(vdoutlat) from=155n to=755n
+let i_doutlat_ua = -1e6 * i_doutlat
+echo "i_doutlat_ua = $&i_doutlat_ua"
+meas tran i_array avg i(varray) from=155n to=755n
+let i_array_ua = -1e6 * i_array
+echo "i_array_ua = $&i_array_ua"
+.endc
+.end

@@ -1,0 +1,94 @@
+# Production trim against a noisy synthetic tester
+
+import os
+import random
+
+import pytest
+
+from sram16x16.trim import TrimError, find_codes
+
+VDD = 1.2
+STEP = 0.0045
+RAW_SIGMA = 0.006
+LIMIT = 0.004
+DIES = 300
+
+# Input-referred read noise of the amplifier in mV rms. Set TRIM_READ_NOISE_MV to the amplifier's
+# .noise figure once it is known; 0.9 mV is the estimate for the integrating nodes.
+NOISE = float(os.environ.get("TRIM_READ_NOISE_MV", "0.9")) / 1e3
+
+
+class NoisyTester:
+    """Q bit c is 1 when the split plus Gaussian read noise exceeds that column's offset at its code."""
+
+    def __init__(self, raw, noise, step, generator):
+        self.raw = raw
+        self.noise = noise
+        self.step = step
+        self.generator = generator
+        self.split = 0.0
+        self.trim = 0
+        self.reads = 0
+
+    def offset(self, column, code):
+        return self.raw[column] - self.step * (code - 7.5)
+
+    def set_rails(self, vpre_t, vpre_c):
+        self.split = vpre_t - vpre_c
+
+    def set_trim(self, trim):
+        self.trim = trim
+
+    def read(self):
+        self.reads += 1
+        q = 0
+        for column in range(16):
+            code = (self.trim >> (4 * column)) & 15
+            if self.split + self.generator.gauss(0.0, self.noise) > self.offset(column, code):
+                q |= 1 << column
+        return q
+
+
+def run_dies(noise, step=STEP, seed=1, dies=DIES):
+    """Share of dies stopped, share left with a column above the limit, and reads a die."""
+    generator = random.Random(seed)
+    stopped = 0
+    above = 0
+    reads = 0
+    for _ in range(dies):
+        raw = [generator.gauss(0.0, RAW_SIGMA) for _ in range(16)]
+        tester = NoisyTester(raw, noise, step, generator)
+        try:
+            codes = find_codes(tester, VDD)
+        except TrimError:
+            stopped += 1
+            continue
+        finally:
+            reads += tester.reads
+        worst = max(abs(tester.offset(column, code)) for column, code in codes.items())
+        if worst > LIMIT:
+            above += 1
+    return stopped / dies, above / dies, reads / dies
+
+
+@pytest.mark.parametrize("noise, stop_bound, above_bound", [
+    (NOISE, 0.01, 0.01),
+    (2 * NOISE, 0.03, 0.03),
+])
+def test_noisy_dies(noise, stop_bound, above_bound):
+    stopped, above, reads = run_dies(noise)
+    print(f"read noise {noise * 1e3:.1f} mV rms, step {STEP * 1e3:.1f} mV, raw sigma {RAW_SIGMA * 1e3:.0f} mV, "
+          f"{DIES} dies: {stopped:.1%} stopped, {above:.1%} above {LIMIT * 1e3:.0f} mV, "
+          f"{reads:.1f} reads a die")
+    assert stopped <= stop_bound
+    assert above <= above_bound
+
+
+def test_noiseless_dies_all_within_half_step():
+    generator = random.Random(7)
+    for _ in range(50):
+        raw = [generator.gauss(0.0, RAW_SIGMA) for _ in range(16)]
+        tester = NoisyTester(raw, 0.0, STEP, generator)
+        codes = find_codes(tester, VDD)
+        for column, code in codes.items():
+            assert abs(tester.offset(column, code)) <= STEP / 2 + LIMIT / 8

@@ -66,6 +66,12 @@ Build everything from source, run the unit tests and the whole sign-off (the com
 make test
 ```
 
+Run only the Python unit tests (the production trim, the measurement scripts, the bench generators), in seconds:
+
+```
+make unit-tests
+```
+
 Each installs what it needs first (`make setup`: the Python packages of `requirements.txt`, and patch and gawk from Debian where they are missing). `.ci/run` installs the same and calls `make test`.
 
 ## Layout of the project
