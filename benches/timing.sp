@@ -115,6 +115,7 @@ meas tran t_decision trig v(CLK) val=$&vhalf fall=1 td=54n targ out_split val=$&
 * split read: CLK rises at 65 ns; equalize must stay off and precharge on to the end of the cycle
 meas tran eq_min min v(EQ_N) from=67n to=84.5n
 meas tran pre_max max v(PRE_N) from=67n to=84.5n
+meas tran split_sae_max max v(SAE) from=75n to=84.5n
 
 let write_time_ns = 1e9 * max(t_write_q, t_write_qb)
 let decode_delay_ns = 1e9 * t_wlen
@@ -127,6 +128,7 @@ let latch_after_wl_ns = 1e9 * (t_dck_off - t_wl_off_write)
 let latch_close_ns = 1e9 * t_dck_on
 let split_eq_off = eq_min / v(SUPPLY)[0]
 let split_pre_on = 1 - pre_max / v(SUPPLY)[0]
+let split_sae_high = split_sae_max / v(SUPPLY)[0]
 echo "write_time_ns = $&write_time_ns"
 echo "decode_delay_ns = $&decode_delay_ns"
 echo "precharge_after_wl_ns = $&precharge_after_wl_ns"
@@ -138,5 +140,6 @@ echo "latch_after_wl_ns = $&latch_after_wl_ns"
 echo "latch_close_ns = $&latch_close_ns"
 echo "split_eq_off = $&split_eq_off"
 echo "split_pre_on = $&split_pre_on"
+echo "split_sae_high = $&split_sae_high"
 .endc
 .end

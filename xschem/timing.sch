@@ -557,11 +557,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 1970 2 0 {name=l165 lab=VDD}
+C {devices/lab_pin.sym} 320 1970 2 0 {name=l165 lab=PSA}
 C {devices/lab_pin.sym} 280 2000 0 0 {name=l166 lab=PRE_N}
 C {devices/lab_pin.sym} 320 2030 2 0 {name=l167 lab=SAEB}
 C {devices/lab_pin.sym} 320 2000 2 0 {name=l168 lab=VDD}
-T {ends SAE once precharge is on} 260 2045 0 0 0.2 0.2 {}
+T {ends SAE once precharge is on, except in a split read} 260 2045 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 2000 0 0 {name=MNSA1
 l=0.13u
 w=0.45u
@@ -926,3 +926,29 @@ C {devices/lab_pin.sym} 280 3400 0 0 {name=l278 lab=K}
 C {devices/lab_pin.sym} 320 3430 2 0 {name=l279 lab=VSS}
 C {devices/lab_pin.sym} 320 3400 2 0 {name=l280 lab=VSS}
 T {16 latch clocks and wire, about 30 fF} 260 3445 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 3600 0 0 {name=MPSA3
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 3570 2 0 {name=l900 lab=VDD}
+C {devices/lab_pin.sym} 280 3600 0 0 {name=l901 lab=TS}
+C {devices/lab_pin.sym} 320 3630 2 0 {name=l902 lab=PSA}
+C {devices/lab_pin.sym} 320 3600 2 0 {name=l903 lab=VDD}
+T {precharge stays on in a split read, so TS alone ends nothing there} 260 3645 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 3600 0 0 {name=MNSA3
+l=0.13u
+w=0.45u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 920 3570 2 0 {name=l904 lab=NSA}
+C {devices/lab_pin.sym} 880 3600 0 0 {name=l905 lab=TS}
+C {devices/lab_pin.sym} 920 3630 2 0 {name=l906 lab=VSS}
+C {devices/lab_pin.sym} 920 3600 2 0 {name=l907 lab=VSS}
+T {lets SAE fire with PRE_N low} 860 3645 0 0 0.2 0.2 {}
