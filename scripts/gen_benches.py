@@ -10,9 +10,10 @@ HOLD = 1.5e-9
 FIRST_RISE = 5e-9
 RESET_DELAY = 4e-9
 CHECKER = 0x5555
-# March X step settings, from the comparison of readwrite's figures (doc/runs.rst)
-MARCH_OPTIONS = "reltol=1e-3"
-MARCH_MAX_STEP = None
+# Step settings of the long functional benches, from the comparison of readwrite's figures (doc/runs.rst).
+# Gear keeps the bitline history at ff, 1.32 V where trapezoidal integration at this reltol rings.
+FUNCTIONAL_OPTIONS = "reltol=1e-3 method=gear"
+FUNCTIONAL_MAX_STEP = 0.5e-9
 
 # nodes of the readwrite waveform plot, in the order of its columns
 READWRITE_WAVE = ("v(CLK)", "v(xdut.WL0)", "v(xdut.WL1)", "v(xdut.WL3)", "v(xdut.BL0)", "v(xdut.BLB0)",
@@ -253,7 +254,7 @@ def checkerboard(row):
     return CHECKER if row % 2 == 0 else CHECKER ^ 0xFFFF
 
 
-def readwrite(options="", max_step=None):
+def readwrite(options="reltol=1e-4", max_step=2e-9):
     """Checkerboard then its inverse on four words, back to back."""
     sequence = Sequence(20e-9)
     sequence.add("reset")
@@ -332,7 +333,7 @@ def march():
 
     # start every cell at the inverse of the background, so the first element flips them all
     return deck("March X bench of sram16x16", sequence, expected, lambda row: stripe(row) ^ 0xFFFF,
-                extra, measures, options=MARCH_OPTIONS, max_step=MARCH_MAX_STEP)
+                extra, measures, options=FUNCTIONAL_OPTIONS, max_step=FUNCTIONAL_MAX_STEP)
 
 
 def unchanged_reads(sequence):
@@ -405,7 +406,8 @@ def reset():
     for row in range(WORDS):
         sequence.add("read", row)
     _, expected = stimulus(sequence)
-    return deck("reset-during-access bench of sram16x16", sequence, expected, checkerboard, options="reltol=1e-3")
+    return deck("reset-during-access bench of sram16x16", sequence, expected, checkerboard,
+                options=FUNCTIONAL_OPTIONS, max_step=FUNCTIONAL_MAX_STEP)
 
 
 def main():
