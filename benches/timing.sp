@@ -5,7 +5,7 @@ timing bench of sram16x16: phase generator, one row and one column
 
 * Gate loads of one column or row, from benches/gate_loads.sp at ss, 0.9 V (lo) and ff, 1.32 V (hi),
 * interpolated on the supply
-.param c_sae_lo = 0.82f c_sae_hi = 0.94f
+.param c_sae_lo = 8.20f c_sae_hi = 10.69f
 .param c_pre_lo = 0.74f c_pre_hi = 0.89f
 .param c_eq_lo = 0.18f c_eq_hi = 0.21f
 .param c_wde_lo = 1.90f c_wde_hi = 2.10f
@@ -116,6 +116,7 @@ meas tran t_decision trig v(CLK) val=$&vhalf fall=1 td=54n targ out_split val=$&
 meas tran eq_min min v(EQ_N) from=67n to=84.5n
 meas tran pre_max max v(PRE_N) from=67n to=84.5n
 meas tran split_sae_max max v(SAE) from=75n to=84.5n
+meas tran t_split_sae_off trig v(CLK) val=$&vhalf fall=1 td=74n targ v(SAE) val=$&vhalf fall=1 td=74n
 
 let write_time_ns = 1e9 * max(t_write_q, t_write_qb)
 let decode_delay_ns = 1e9 * t_wlen
@@ -129,6 +130,7 @@ let latch_close_ns = 1e9 * t_dck_on
 let split_eq_off = eq_min / v(SUPPLY)[0]
 let split_pre_on = 1 - pre_max / v(SUPPLY)[0]
 let split_sae_high = split_sae_max / v(SUPPLY)[0]
+let split_sae_end_ns = 1e9 * t_split_sae_off
 echo "write_time_ns = $&write_time_ns"
 echo "decode_delay_ns = $&decode_delay_ns"
 echo "precharge_after_wl_ns = $&precharge_after_wl_ns"
@@ -141,5 +143,6 @@ echo "latch_close_ns = $&latch_close_ns"
 echo "split_eq_off = $&split_eq_off"
 echo "split_pre_on = $&split_pre_on"
 echo "split_sae_high = $&split_sae_high"
+echo "split_sae_end_ns = $&split_sae_end_ns"
 .endc
 .end

@@ -590,7 +590,7 @@ C {devices/lab_pin.sym} 920 2000 2 0 {name=l176 lab=VSS}
 T {two-high stack} 860 2045 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2200 0 0 {name=MPSD
 l=0.13u
-w=1.6u
+w=4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -603,7 +603,7 @@ C {devices/lab_pin.sym} 20 2200 2 0 {name=l180 lab=VDD}
 T {16 sense amplifiers and wire, 30 to 190 fF} -40 2245 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 2200 0 0 {name=MNSD
 l=0.13u
-w=0.8u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -938,7 +938,7 @@ C {devices/lab_pin.sym} 320 3570 2 0 {name=l900 lab=VDD}
 C {devices/lab_pin.sym} 280 3600 0 0 {name=l901 lab=TS}
 C {devices/lab_pin.sym} 320 3630 2 0 {name=l902 lab=PSA}
 C {devices/lab_pin.sym} 320 3600 2 0 {name=l903 lab=VDD}
-T {precharge stays on in a split read, so TS alone ends nothing there} 260 3645 0 0 0.2 0.2 {}
+T {in a split read CKD ends SAE, as PRE_N does in a read} 260 3645 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 3600 0 0 {name=MNSA3
 l=0.13u
 w=0.45u
@@ -949,6 +949,32 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 920 3570 2 0 {name=l904 lab=NSA}
 C {devices/lab_pin.sym} 880 3600 0 0 {name=l905 lab=TS}
-C {devices/lab_pin.sym} 920 3630 2 0 {name=l906 lab=VSS}
+C {devices/lab_pin.sym} 920 3630 2 0 {name=l906 lab=NSB}
 C {devices/lab_pin.sym} 920 3600 2 0 {name=l907 lab=VSS}
 T {lets SAE fire with PRE_N low} 860 3645 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 3800 0 0 {name=MPSA4
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 3770 2 0 {name=l908 lab=VDD}
+C {devices/lab_pin.sym} 280 3800 0 0 {name=l909 lab=CKD}
+C {devices/lab_pin.sym} 320 3830 2 0 {name=l910 lab=PSA}
+C {devices/lab_pin.sym} 320 3800 2 0 {name=l911 lab=VDD}
+T {minimum, to keep the decode chain's load} 260 3845 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 3800 0 0 {name=MNSA4
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 920 3770 2 0 {name=l912 lab=NSB}
+C {devices/lab_pin.sym} 880 3800 0 0 {name=l913 lab=CKD}
+C {devices/lab_pin.sym} 920 3830 2 0 {name=l914 lab=VSS}
+C {devices/lab_pin.sym} 920 3800 2 0 {name=l915 lab=VSS}
+T {minimum, to keep the decode chain's load} 860 3845 0 0 0.2 0.2 {}
