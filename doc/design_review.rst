@@ -131,3 +131,144 @@ Where a test is not built yet, the item stands in ``signoff/pending``.
      - ``logic_bench`` (reset during a write, read, split read and idle cycle, every word checked) and, on
        the transistor macro, the ``reset`` bench with the project's row ``reset_during_access`` at tt, ss
        and ff (reset during a write and during a read, every unaddressed word read back).
+
+Review of the first cut
+-----------------------
+
+The first cut, every block as transistors with every row and its bench, was read as netlists, benches and
+waveforms, and parts of it were run again apart from the project. Its findings and what was done:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - In a split read no word line rises, so the equalizer turned on at CLK fall, before SAE, and shorted about
+       half of the forced split (a 4 mV split at the rails was 1.90 mV at the amplifier at tt, 1.2 V). The trim
+       bench's column had no equalizer, so its offset was measured on a circuit that the tester never sees.
+     - breaks production trim
+     - ``timing`` keeps EQ_N high while TS is high, and SAE fires in a split read although precharge stays
+       on. The trim bench drives one column through the real precharge cell with the timing block as
+       transistors and prints ``split_ratio``.
+     - Rows ``split_read_equalize_off``, ``split_read_precharge_on`` and ``split_read_sae`` on the timing bench;
+       ``trim_split_ratio`` (at least 0.9) and ``sa_offset_trimmed`` on the trim bench; ``make split-read``
+       (the whole macro from its pins, ``doc/runs.rst``).
+   * - S2
+     - Supply current 84.0 uA against 30 at tt, 1.2 V, 20 MHz. The sense amplifier took 283 fC a read a
+       column and the timing block 11 to 13 uA.
+     - blocks supply_current
+     - A new sense path and a timing block with light column nets, DCK clocked only in writes
+       (``doc/failures.rst``, Supply current).
+     - ``power`` at tt, 1.2 V; ``make power-split`` prints each block's current against its budget.
+   * - S3
+     - The timing bench loaded SAE with 3 fF a column against 8.2 to 10.6 fF measured, and timed the SAE pin,
+       not the amplifier's decision.
+     - costs margin at a crossing
+     - ``benches/gate_loads.sp`` measures the gate load of every net that timing drives. The timing bench
+       holds ctrl, one row and one column with its 16 cells, and loads the other nets from those figures.
+     - Row ``sense_decision_before_precharge`` (at least 0.3 ns); the timing bench at the crossings
+       (``doc/runs.rst``).
+   * - S4
+     - March X read words of all 0 or all 1, so only 4 of its 50 reads changed Q, and a read that never
+       fires passed.
+     - lets a read fault through
+     - A row-stripe background (even rows 0xFFFF, odd rows 0x0000 for March X's 0), so every read changes Q;
+       the back-to-back inverse writes stay.
+     - ``march`` at every corner; ``tests/test_benches.py`` checks that no read of the sequence leaves Q as it
+       was.
+   * - S5
+     - Trim legs of single devices of odd widths, a few tenths of a fF each, with 4.1 um in place of 8 x 0.5.
+     - costs the carry budget once drawn
+     - Legs of 1, 2, 4 and 8 identical unit devices in one orientation.
+     - ``make sense-steps``; on the extracted trim once it is drawn (``signoff/pending``, layout_core).
+   * - S6
+     - ``.tran 0.1n`` capped every step, so March X took 30 to 34 CPU-minutes and CI 87 minutes.
+     - breaks the CI aim
+     - Step settings chosen from a measured comparison at tt and ff, 1.32 V (``doc/runs.rst``, Step
+       settings).
+     - ``make step-compare``; CI's time in the README.
+   * - S7
+     - One code a die: a code found at one supply was not held over supply and temperature.
+     - fails dies in use if it drifts
+     - The ``trim_fixed`` bench finds each sample's code at 1.2 V and 25 C with the production procedure and
+       holds it at 0.9 and 1.32 V and at 0 and 85 C.
+     - Row ``trim_fixed_code`` at every process corner, 4 samples each; ``make trim-fixed`` with 10.
+   * - S8
+     - ``make readwrite`` gave no plain verdict and no waveform, the trim's command-line entries accepted
+       anything, and the documents named a make target that did not exist.
+     - costs users
+     - ``make readwrite`` ends with one PASS or FAIL line and writes ``build/readwrite/readwrite.png``.
+       ``python3 -m sram16x16.trim`` is the tester's entry and refuses bad arguments with exit 2;
+       ``python3 -m sram16x16.trimbench`` names the missing environment.
+     - ``tests/test_readwrite_result.py``, ``tests/test_trim_cli.py``; a clean clone with an empty HOME in
+       CI.
+   * - S9
+     - Near zero split a comparator's decision is random, and the procedure stopped a die on one
+       non-monotonic read.
+     - costs yield on the tester
+     - The procedure reads every code at zero split, then the codes next to each change at +/-4 mV, votes
+       three reads where a read comes out backwards, and ranks the candidates on a falling split of eight
+       levels.
+     - ``tests/test_trim_noise.py``: a synthetic tester with Gaussian read noise prints the share of dies
+       stopped and left above 4 mV.
+
+Review of the new sense path
+----------------------------
+
+A StrongARM latch on the bitlines with a static varactor trim on its latch nodes was proposed to bring the
+sense amplifier to 50 fC a read. A reviewer who had only the specification, the plan and the description
+worked cases through it on a schematic of the described sizes. Two later cuts (``doc/failures.rst``, Supply
+current) answered some findings, but neither kept ``sa_offset_trimmed``, so the first cut's sense amplifier
+and trim stay and the findings below remain open for the next sense path.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - N1
+     - A varactor unit changes with the latch node's voltage and its trim line, so the step was 6.7 mV at
+       ss, 0.9 V, 0 C, 11.4 mV at tt, 1.2 V and 14.2 mV at ff, 1.32 V, 85 C, a spread of 2.1 times. A step of
+       at most 7 mV and a range of at least +/-27 mV can hold together only with a spread of at most 1.94.
+     - breaks a limit
+     - A unit whose value does not depend on voltage, or a trim whose shift tracks the offset it corrects.
+       The third attempt used off-state overlap units with a charge kick and reached 1.54 times.
+     - ``make sense-steps`` at every corner.
+   * - N2
+     - SAE to Q at ss, 0.9 V, 0 C was 1.87 ns against the 1.5 ns budget, with a 0.3/0.5 um tail.
+     - breaks a budget
+     - A shorter, wider tail (1.2/0.13 um gave 1.24 ns). The kept first cut gives 1.39 ns at tt, 1.2 V.
+     - ``benches/sa_energy.sp`` (``sae_to_q_ns``) at ss; readwrite.
+   * - N3
+     - In a split read within about 1 mV of the trip point the latch had not resolved when SAE ended
+       (regeneration time constant about 0.35 ns at ss, 0.9 V), so Q kept the previous read.
+     - costs margin
+     - A latch that resolves within SAE. The same history was seen on the first cut's amplifier in the
+       whole-macro split read (``doc/failures.rst``).
+     - ``make split-read``: reads near the threshold after reads of each sign.
+   * - N4
+     - Input gates on the bitlines add about 15% to the bitline capacitance, 4.1 fC a read a column from the
+       precharge rails at tt, 1.2 V, and the amplifier with its trim drew 46 fC against the 33 fC estimated.
+     - puts supply_current at risk
+     - Give the input gates' charge its own budget line and measure the rails apart from VDD.
+     - ``make power-split``.
+   * - N5
+     - Nothing in the described output latch cleared Q: RST_N only blocked the set stack, and in an idle
+       cycle both its inputs are low.
+     - breaks function
+     - A clear device on RST_N. The kept output latch clears Q on RST_N.
+     - ``reset`` bench (``reset_during_access``) and ``logic_bench``.
+
+Checked and found sound by the reviewer: write and idle cycles fire no SAE; the order of the word line, SAE and
+precharge at ss; kickback on a floating high bitline (246 mV at tt, 1.2 V, far from the write trip); headroom
+at ss, 0.9 V, 0 C; no history through the reset nodes; about 2.7 fF of SAE load a column; the trim's mapping of
++/-7.5 steps. The reviewer did not run sf, fs or mismatch, and did not check the noise estimate.

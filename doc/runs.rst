@@ -209,9 +209,203 @@ Every row was met at all eight crossings:
 - sense amplifier load at most 4.81 fF on a bitline, against 10 fF;
 - trimmed offset at most 2.52 mV (ff, 1.32 V, 85 C) on 32 samples, raw offset up to 11.9 mV.
 
-The closest is the decode delay at ff, 1.32 V, 0 C, 3% above its limit. precharge, wdrv and predec have no
-bench of their own and were not run at the crossings; they run inside the whole-macro benches below, and
-``march_x`` in CI meets the crossings through its corners (ss and ff at 0.9 and 1.32 V).
+The closest is the decode delay at ff, 1.32 V, 0 C, 3% above its limit. Those figures are of the first
+cut's timing block.
+
+After the timing rework, the timing bench (ctrl, timing, one row and one column with its 16 cells, the other
+columns and rows as their measured gate loads) gave, on the schematic with the first cut's sense amplifier
+(``signoff sim signoff/sram16x16.toml timing --corner ss --at vdd=0.9 --at temp=85`` and the like):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Decode delay (ns)
+     - Write time (ns)
+     - Decision before precharge (ns)
+     - SAE end (ns)
+     - Split-read SAE end (ns)
+   * - ss, 0.9 V, 85 C
+     - 3.17
+     - 4.44
+     - 1.28
+     - 7.10
+     - 6.37
+   * - ff, 1.32 V, 0 C
+     - 0.99
+     - 1.26
+     - 0.37
+     - 2.12
+     - 1.94
+
+The decode delay at ff, 1.32 V, 0 C is 0.99 ns against the project's line of 1.0 ns, which covers ctrl's
+clock-to-output and the predecoder. The chain can't be lengthened without passing the 4.5 ns write time at
+ss, 0.9 V, 85 C, so the case is listed in ``signoff/pending``. With the new sense amplifier of the second
+attempt (lighter SAE) the rework's other crossings gave decode delays of 1.22 to 3.14 ns, write times of 1.27
+to 4.48 ns and decisions 0.68 to 2.06 ns ahead of precharge; those runs used a design that was not kept.
+
+``make block-crossings`` runs the short benches of precharge, wdrv and predec at the same eight crossings
+(schematic, design of the timing rework): precharge restores a bitline in 0.37 to 1.14 ns (worst at ss, 0.9 V,
+0 C) and leaves at most 0.05 mV on the rail 5 ns after PRE_N falls; the write driver drives a bitline in 0.18
+to 0.72 ns, writes a cell in 0.19 to 0.82 ns, and its latch holds D through a change of D at every crossing;
+the predecoder takes 0.15 to 0.52 ns with no wrong output. No block broke at a crossing.
+
+Step settings
+-------------
+
+ngspice 45 limits the time step to the tstep of ``.tran`` unless a largest step is given, so
+``.tran 0.1n 2u`` forces at least 20,000 timepoints. ``make step-compare`` runs readwrite (17 cycles at
+50 MHz, the same cycle and circuit as March X and reset) with six step settings at tt, 0.9 V and at
+ff, 1.32 V, where the bitline history is most sensitive, and prints the table below
+(``scripts/step_table.py``). The runs used the circuits of commit 0f67684 (the first cut's sense amplifier and
+timing block), one ngspice thread each, two at a time beside other runs on 8 cores. CPU is user plus system
+time of the whole run, including the operating point and the 256 read checks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Corner
+     - Errors
+     - Timepoints
+     - CPU (s)
+     - Write time (ns)
+     - Bitline history (mV)
+   * - reltol 1e-4, step capped at 0.1 ns
+     - tt, 0.9 V
+     - 0
+     - 5200
+     - 513
+     - 3.045
+     - 0.00367
+   * - reltol 1e-4, step capped at 0.1 ns
+     - ff, 1.32 V
+     - 0
+     - 6305
+     - 582
+     - 1.485
+     - 0.29
+   * - reltol 1e-3, step capped at 0.1 ns
+     - tt, 0.9 V
+     - 0
+     - 3837
+     - 318
+     - 3.054
+     - 0.00361
+   * - reltol 1e-3, step capped at 0.1 ns
+     - ff, 1.32 V
+     - 0
+     - 4095
+     - 346
+     - 1.513
+     - 0.286
+   * - reltol 1e-3, largest step 0.25 ns
+     - tt, 0.9 V
+     - 0
+     - 2070
+     - 268
+     - 3.190
+     - 0.00376
+   * - reltol 1e-3, largest step 0.25 ns
+     - ff, 1.32 V
+     - 0
+     - 2376
+     - 287
+     - 1.409
+     - 174
+   * - reltol 1e-3, largest step 0.5 ns
+     - tt, 0.9 V
+     - 0
+     - 1640
+     - 260
+     - 3.173
+     - 0.00363
+   * - reltol 1e-3, largest step 0.5 ns
+     - ff, 1.32 V
+     - 0
+     - 1899
+     - 272
+     - 1.436
+     - 207
+   * - gear, reltol 1e-3, largest step 0.5 ns
+     - tt, 0.9 V
+     - 0
+     - 2228
+     - 317
+     - 3.095
+     - 0.00374
+   * - gear, reltol 1e-3, largest step 0.5 ns
+     - ff, 1.32 V
+     - 0
+     - 2675
+     - 364
+     - 1.493
+     - 0.285
+   * - reltol 1e-4, largest step 2 ns
+     - tt, 0.9 V
+     - 0
+     - 3666
+     - 461
+     - 3.048
+     - 0.0037
+   * - reltol 1e-4, largest step 2 ns
+     - ff, 1.32 V
+     - 0
+     - 4235
+     - 507
+     - 1.494
+     - 0.291
+
+With the trapezoidal method at reltol = 1e-3, a step larger than 0.1 ns leaves 174 to 207 mV of bitline history
+at ff, 1.32 V against 0.29 mV at every other setting, while the write time moves by up to 5%. Gear at the same
+reltol and a largest step of 0.5 ns keeps both figures within 0.6% of the reltol = 1e-4 reference. The
+operating point and the read checks take a large fixed share of a short run, so readwrite's CPU time falls
+less than its timepoints.
+
+March X itself was then run with gear at reltol = 1e-3 (same design, row-stripe background):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Largest step
+     - Corner
+     - Errors
+     - Timepoints
+     - CPU (min)
+     - Bitline history (mV)
+   * - 0.5 ns
+     - tt, 0.9 V
+     - 0
+     - 13,421
+     - 27.7
+     - 0.0037
+   * - 0.5 ns
+     - ff, 1.32 V
+     - 0
+     - 16,219
+     - 34.0
+     - 0.29
+   * - 2 ns
+     - tt, 0.9 V
+     - 0
+     - 12,573
+     - 28.1
+     - 0.0037
+   * - 2 ns
+     - ff, 1.32 V
+     - 0
+     - 14,606
+     - 33.5
+     - 0.29
+
+The step limit is no longer what sets March X's time: its 101 cycles need about 130 timepoints each for their
+edges, and each timepoint costs about 0.13 s for the whole macro. The benches therefore use gear at
+reltol = 1e-3 with a largest step of 0.5 ns for March X and reset, and reltol = 1e-4 with a largest step of
+2 ns for readwrite, whose write time and bitline history are timing figures. The power bench (15 cycles at
+20 MHz, tt, 1.2 V, same design) gave 84.02 uA with the step capped at 0.1 ns and reltol = 1e-3 (8,053
+timepoints, 510 s) and 83.09 uA with gear and a largest step of 0.5 ns (3,189 timepoints, 351 s). Its figure is
+held to a limit, so it keeps the capped setting until a reference at reltol = 1e-4 shows which is closer. A March run still takes 28 to 34
+CPU-minutes on this design, above the aim of 25.
 
 Whole macro
 -----------
@@ -334,3 +528,29 @@ with each block on its own supply source (its generator is not committed) gave: 
 it down are in ``doc/failures.rst``.
 
 ``standby`` at ff, 1.32 V, 85 C gave 0.646 uA against 1 uA.
+
+Sense path
+----------
+
+``signoff sim signoff/sram16x16.toml sa_energy --corner tt --at vdd=1.2`` gives, for the kept first cut's
+sense amplifier, 282 fC a read a column, 26.6 fC for the trim and 19.1 fC for the output latch when Q changes,
+with 9.8 fF of SAE load a column and 1.39 ns from SAE to Q. ``sa_noise`` estimates the input-referred noise
+from ``.noise`` of the first stage held on its integrating ramp, integrated from 1 MHz to 1/(2T), with T the
+time from SAE to the decision at a 1 mV split: 0.118 mV rms at ss, 0.9 V, 0.133 at ss, 1.32 V and 0.167 at ff
+at both supplies. The production procedure's unit tests use 0.17 mV and twice that, and 0.9 mV (the kT/C
+figure of a 5 fF node) and twice that: on 300 synthetic dies with 6 mV of raw offset sigma, no die was stopped
+at any of the four, and 0.3% of dies were left above 4 mV at 1.8 mV rms only.
+
+On the tester's path the trim bench's split ratio was 1.002 at tt and 1.008 to 1.031 at ss (2 samples each),
+and 0.94 to 0.96 at ff (4 samples). With the first cut's equalize timing it had been 0.42 to 0.53.
+
+``make split-read`` (``sram16x16/splitread.py``) ran the production procedure on the whole macro from its pins
+at tt without mismatch, on the first cut's timing block: all 16 codes were 7, with code 7 switching between
++3.0 and +3.5 mV and code 8 between -4.0 and -3.5 mV, so the offset at the codes found was within 4 mV at 1 mV
+resolution (58 procedure reads, 1520 s, with RST_N pulsed before each read). Without the RST_N pulse the
+reads showed the history described in ``doc/failures.rst``. The column bench picked code 8 there, about 1 mV
+away. It has not been run since the timing rework.
+
+``signoff sim signoff/sram16x16.toml trim_fixed --corner tt --samples 2`` held each sample's code found at
+1.2 V and 25 C within 1.45 mV at 0.9 and 1.32 V and at 0 and 85 C. Runs on the first cut's timing, whose
+equalizer shorted the split, gave up to 11.7 mV and are not a figure of this design.

@@ -72,7 +72,7 @@ cq q 0 10f
 CLOCK_FALL = 0.4
 CLOCK_EDGE = 0.15
 CALIBRATION_NS = 14.0
-SETTLE_NS = 0.5
+SETTLE_NS = 1.5
 RATIO_SPLIT = 0.004
 
 # Gate of the amplifier's tail device inside the column, where the split is taken

@@ -13,9 +13,12 @@ RAW_SIGMA = 0.006
 LIMIT = 0.004
 DIES = 300
 
-# Input-referred read noise of the amplifier in mV rms. Set TRIM_READ_NOISE_MV to the amplifier's
-# .noise figure once it is known; 0.9 mV is the estimate for the integrating nodes.
-NOISE = float(os.environ.get("TRIM_READ_NOISE_MV", "0.9")) / 1e3
+# Input-referred read noise of the amplifier in mV rms: the largest .noise estimate of benches/sa_noise.sp
+# over ss and ff at 0.9 and 1.32 V (0.17 mV at ff). TRIM_READ_NOISE_MV overrides it.
+NOISE = float(os.environ.get("TRIM_READ_NOISE_MV", "0.17")) / 1e3
+
+# the kT/C figure of a 5 fF node, for a smaller amplifier than this one
+STRESS_NOISE = 0.9e-3
 
 
 class NoisyTester:
@@ -73,11 +76,13 @@ def run_dies(noise, step=STEP, seed=1, dies=DIES):
 
 @pytest.mark.parametrize("noise, stop_bound, above_bound", [
     (NOISE, 0.01, 0.01),
-    (2 * NOISE, 0.03, 0.03),
+    (2 * NOISE, 0.01, 0.01),
+    (STRESS_NOISE, 0.01, 0.01),
+    (2 * STRESS_NOISE, 0.03, 0.03),
 ])
 def test_noisy_dies(noise, stop_bound, above_bound):
     stopped, above, reads = run_dies(noise)
-    print(f"read noise {noise * 1e3:.1f} mV rms, step {STEP * 1e3:.1f} mV, raw sigma {RAW_SIGMA * 1e3:.0f} mV, "
+    print(f"read noise {noise * 1e3:.2f} mV rms, step {STEP * 1e3:.1f} mV, raw sigma {RAW_SIGMA * 1e3:.0f} mV, "
           f"{DIES} dies: {stopped:.1%} stopped, {above:.1%} above {LIMIT * 1e3:.0f} mV, "
           f"{reads:.1f} reads a die")
     assert stopped <= stop_bound
