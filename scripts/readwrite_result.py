@@ -1,27 +1,16 @@
 #!/usr/bin/env python3
 """Verdict and waveform plot of make readwrite."""
-import re
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import ngspice_log  # noqa: E402
 
 FIGURES = ("errors", "checked", "start_split", "write_time_ns")
 
 
 def read_figures(log):
-    if not log.is_file():
-        raise ValueError(f"missing ngspice log {log}")
-    figures = {}
-    for line in log.read_text(errors="replace").splitlines():
-        match = re.fullmatch(r"\s*(\w+) = (\S+)\s*", line)
-        if match and match.group(1) in FIGURES:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise ValueError(f"unreadable figure in {log}: {line.strip()}") from None
-    missing = [name for name in FIGURES if name not in figures]
-    if missing:
-        raise ValueError(f"{log} lacks {', '.join(missing)}: the run did not finish")
-    return figures
+    return ngspice_log.read_figures(log, FIGURES)
 
 
 def verdict(figures):
@@ -51,7 +40,6 @@ def main():
         sys.exit(f"readwrite: FAIL, {error}")
 
     # draw the waveform beside the run
-    sys.path.insert(0, str(Path(__file__).resolve().parent))
     from plot_datasheet import readwrite_wave
     readwrite_wave(runs[0].parent / "readwrite_wave.txt", folder / "readwrite.png")
 

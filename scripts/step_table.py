@@ -1,29 +1,17 @@
 #!/usr/bin/env python3
 """Step-setting comparison table from the readwrite runs of make step-compare."""
-import re
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import ngspice_log  # noqa: E402
 
 FIGURES = ("errors", "timepoints", "write_time_ns", "bl_split_at_wlen_mv")
 CORNERS = {"tt": "tt, 0.9 V", "ff": "ff, 1.32 V"}
 
 
 def read_log(path):
-    """The figures that the deck echoes as 'name = value'."""
-    if not path.is_file():
-        raise ValueError(f"missing ngspice log {path}")
-    figures = {}
-    for line in path.read_text(errors="replace").splitlines():
-        match = re.fullmatch(r"\s*(\w+) = (\S+)\s*", line)
-        if match and match.group(1) in FIGURES:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise ValueError(f"unreadable figure in {path}: {line.strip()}") from None
-    missing = [name for name in FIGURES if name not in figures]
-    if missing:
-        raise ValueError(f"{path} lacks {', '.join(missing)}")
-    return figures
+    return ngspice_log.read_figures(path, FIGURES)
 
 
 def read_cpu(path):
