@@ -98,7 +98,7 @@ Cycle
    * - after the word line has fallen
      - precharge and equalize on; the column latches open
      - same
-     - equalize on; the column latches open
+     - precharge still on, equalize stays off
      -
    * - SAE falls, inside the low phase
      - the sense amplifier returns to the precharged bitlines; Q holds
@@ -107,9 +107,24 @@ Cycle
      -
 
 The decode delay covers the registers' clock-to-output time and the predecoder, so no other word line
-glitches. Precharge waits for the word line in every kind of cycle, and the column data latch stays closed until
+glitches. In a split read precharge stays on, so the forced split of VPRE_T and VPRE_C reaches the sense
+amplifier whole, and SAE ends when the delayed clock falls, as precharge would turn on in a read. Precharge waits for the word line in every kind of cycle, and the column data latch stays closed until
 the word line and the write drivers are off, so D may change at any time after its hold time. ctrl holds the
 decoded operation (RD, WR, TS) and the address in seven flip-flops.
+
+Trimming on the tester
+----------------------
+
+Each column's sense amplifier has a 4-bit trim, TRIM[4c+3:4c] for column c, that shifts its offset over
+-7.5 to +7.5 steps. The code is found once a die, at 1.2 V, by split reads: hold TSPLIT and CE high and WE low,
+set VPRE_T and VPRE_C a few millivolts apart around VDD and the trim pins to a trial code, and read Q after
+one clock cycle. No word line rises in a split read, and the sense amplifier decides on the split of the
+precharge rails. The production procedure reads every code at zero split, then the codes next to each change
+at +/-4 mV, votes three reads where a read comes out backwards, and ranks the candidates on a falling split
+of eight levels, so that read noise neither stops a good die nor picks a worse code. It runs from a tester's
+script as ``python3 -m sram16x16.trim --vdd 1.2``, which writes one request line a read on stdout and takes Q
+back on stdin; ``--help`` gives the protocol. The code found is then held for life, at every supply and
+temperature (row ``trim_fixed_code``).
 
 Operating conditions
 --------------------
@@ -170,9 +185,9 @@ compute them from W and the finger count (for one finger, as = ad = W x 0.34 um 
      - 0 errors
      - CI (``make test``)
    * - Write time (CLK rise to both storage nodes past VDD/2), 0.9 V
-     - 3.05 ns tt, 3.93 ns ss, 2.53 ns ff
+     - 3.23 ns tt; 4.44 ns at ss, 85 C (timing bench)
      - 4.5 ns
-     - ``make readwrite``, ``make readwrite-corners``
+     - ``make readwrite``; ``signoff sim signoff/sram16x16.toml timing --corner ss --at temp=85``
    * - \|BL - BLB\| when WLEN rises after a read of the inverse word
      - 0.32 mV (ff, 0.9 V) worst
      - 10 mV
@@ -194,7 +209,7 @@ compute them from W and the finger count (for one finger, as = ad = W x 0.34 um 
      - 1 uA
      - ``signoff sim signoff/sram16x16.toml standby``
    * - Supply current, tt, 1.2 V, 20 MHz
-     - 84.0 uA, unmet
+     - 75.9 uA, unmet
      - 30 uA
      - ``signoff sim signoff/sram16x16.toml power --corner tt``
    * - Sense amplifier offset after trim
@@ -210,16 +225,20 @@ compute them from W and the finger count (for one finger, as = ad = W x 0.34 um 
      - +/-27 mV
      - ``make sense-steps``
    * - Decode delay (CLK rise to WLEN)
-     - 1.03 (ff, 1.32 V, 0 C) to 3.11 ns (ss, 0.9 V, 85 C)
+     - 0.99 (ff, 1.32 V, 0 C, unmet) to 3.17 ns (ss, 0.9 V, 85 C)
      - at least 1 ns
-     - ``make periphery-crossings``
+     - ``signoff sim signoff/sram16x16.toml timing`` at those crossings
+   * - Sense amplifier input-referred noise (``.noise`` estimate)
+     - 0.12 (ss, 0.9 V) to 0.17 mV rms (ff)
+     -
+     - ``signoff sim signoff/sram16x16.toml sa_noise``
 
 .. figure:: img/readwrite.png
 
    A write of row 3 and reads of rows 0 and 1 at 50 MHz, tt, 0.9 V: the word line rises after the decode delay
    and falls at CLK fall, the written or read bitline swings fully while it is high, SAE fires after the word
-   line has fallen, and Q0 follows the word read (schematic, the deck of ``make readwrite`` rerun by
-   ``python3 scripts/plot_datasheet.py readwrite`` with these nodes saved).
+   line has fallen, and Q0 follows the word read (schematic, drawn by ``make readwrite`` from the wave file
+   that its deck writes).
 
 .. figure:: img/butterfly.png
 

@@ -4,7 +4,7 @@ power split: one column and its 16 cells, driven by ctrl, timing and the row dec
 .include $ROOT/build/spice/ctrl.sp
 
 * Gate loads of one column or row (benches/gate_loads.sp), interpolated on the supply
-.param c_sae_lo = 0.82f c_sae_hi = 0.94f
+.param c_sae_lo = 8.20f c_sae_hi = 10.69f
 .param c_pre_lo = 0.74f c_pre_hi = 0.89f
 .param c_eq_lo = 0.18f c_eq_hi = 0.21f
 .param c_wde_lo = 1.90f c_wde_hi = 2.10f
