@@ -71,7 +71,7 @@ spice/array.sp spice/rowdec.sp spice/sram16x16.sp: scripts/gen_netlists.py
 	$(PYTHON) scripts/gen_netlists.py
 
 .PHONY: benches
-benches: benches/readwrite.sp benches/march.sp benches/power.sp benches/standby.sp benches/reset.sp
+benches: benches/readwrite.sp benches/march.sp benches/power.sp benches/standby.sp benches/reset.sp benches/power_split/pins.sp
 
-benches/readwrite.sp benches/march.sp benches/power.sp benches/standby.sp benches/reset.sp &: scripts/gen_benches.py
+benches/readwrite.sp benches/march.sp benches/power.sp benches/standby.sp benches/reset.sp benches/power_split/pins.sp &: scripts/gen_benches.py
 	$(PYTHON) scripts/gen_benches.py

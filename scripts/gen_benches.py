@@ -223,10 +223,7 @@ def checks(sequence, expected, first_cycle=1):
 def deck(title, sequence, expected, pattern, extra_saves=(), measures=(), options="", max_step=None, after_run=()):
     lines = [title, HEADER]
     lines += macro()
-    clock_high = sequence.period / 2 - EDGE
-    lines.append(f"vclk clk_s 0 pulse(0 {{vdd}} {ns(FIRST_RISE - EDGE / 2)} {ns(EDGE)} {ns(EDGE)} "
-                 f"{ns(clock_high)} {ns(sequence.period)})")
-    lines.append("rclk clk_s CLK 500")
+    lines += clock(sequence)
     stimulus_lines, _ = stimulus(sequence)
     lines += stimulus_lines
     lines += initial_state(pattern)
@@ -348,6 +345,32 @@ def unchanged_reads(sequence):
     return unchanged
 
 
+def power_sequence():
+    """Alternating read and write of checkerboard words at 20 MHz: reset, one pair to settle, six measured."""
+    sequence = Sequence(50e-9, checkerboard)
+    sequence.add("reset")
+    for step in range(7):
+        sequence.add("read", step % 4)
+        sequence.add("write", 4 + step % 4, checkerboard(step) ^ 0xFFFF)
+    return sequence
+
+
+def clock(sequence):
+    clock_high = sequence.period / 2 - EDGE
+    return [f"vclk clk_s 0 pulse(0 {{vdd}} {ns(FIRST_RISE - EDGE / 2)} {ns(EDGE)} {ns(EDGE)} "
+            f"{ns(clock_high)} {ns(sequence.period)})", "rclk clk_s CLK 500"]
+
+
+def power_split_pins():
+    """The power bench's clock and the pins that the split decks drive: control, address, D0 and D1."""
+    sequence = power_sequence()
+    lines, _ = stimulus(sequence)
+    wanted = ("rst_n", "ce", "we", "a3", "a2", "a1", "a0", "tsplit", "d0", "d1")
+    pins = [line for line in lines if line.split()[0][1:].split("_")[0] in wanted
+            or line.split()[0][1:] in wanted]
+    return "\n".join(["* power split pins of sram16x16", HEADER.rstrip("\n")] + clock(sequence) + pins) + "\n"
+
+
 def power():
     """Alternating read and write of checkerboard words at 20 MHz."""
     sequence = Sequence(50e-9, checkerboard)
@@ -425,7 +448,7 @@ def main():
         sys.exit("usage: gen_benches.py [steps FOLDER]")
 
     for name, text in (("readwrite", readwrite()), ("march", march()), ("power", power()),
-                       ("standby", standby()), ("reset", reset())):
+                       ("standby", standby()), ("reset", reset()), ("power_split/pins", power_split_pins())):
         (root / "benches" / f"{name}.sp").write_text(text)
         print(f"wrote benches/{name}.sp")
 

@@ -18,28 +18,7 @@ power split: one column and its 16 cells, driven by ctrl, timing and the row dec
 vload LOADS 0 {vdd}
 
 * pins as in the supply-current bench: 20 MHz, read and write alternating, checkerboard words
-vclk clk_s 0 pulse(0 {vdd} 4.9250n 0.1500n 0.1500n 24.8500n 50.0000n)
-rclk clk_s CLK 500
-vrst_n rst_n_s 0 pwl(0 0 30.0000n 0 30.1500n {vdd})
-rrst_n rst_n_s RST_N 1k
-vce ce_s 0 pwl(0 0 30.0000n 0 30.1500n {vdd})
-rce ce_s CE 1k
-vwe we_s 0 pwl(0 0 80.0000n 0 80.1500n {vdd} 130.0000n {vdd} 130.1500n 0 180.0000n 0 180.1500n {vdd} 230.0000n {vdd} 230.1500n 0 280.0000n 0 280.1500n {vdd} 330.0000n {vdd} 330.1500n 0 380.0000n 0 380.1500n {vdd} 430.0000n {vdd} 430.1500n 0 480.0000n 0 480.1500n {vdd} 530.0000n {vdd} 530.1500n 0 580.0000n 0 580.1500n {vdd} 630.0000n {vdd} 630.1500n 0 680.0000n 0 680.1500n {vdd})
-rwe we_s WE 1k
-va3 a3_s 0 pwl(0 0)
-ra3 a3_s A3 1k
-va2 a2_s 0 pwl(0 0 80.0000n 0 80.1500n {vdd} 130.0000n {vdd} 130.1500n 0 180.0000n 0 180.1500n {vdd} 230.0000n {vdd} 230.1500n 0 280.0000n 0 280.1500n {vdd} 330.0000n {vdd} 330.1500n 0 380.0000n 0 380.1500n {vdd} 430.0000n {vdd} 430.1500n 0 480.0000n 0 480.1500n {vdd} 530.0000n {vdd} 530.1500n 0 580.0000n 0 580.1500n {vdd} 630.0000n {vdd} 630.1500n 0 680.0000n 0 680.1500n {vdd})
-ra2 a2_s A2 1k
-va1 a1_s 0 pwl(0 0 230.0000n 0 230.1500n {vdd} 430.0000n {vdd} 430.1500n 0 630.0000n 0 630.1500n {vdd})
-ra1 a1_s A1 1k
-va0 a0_s 0 pwl(0 0 130.0000n 0 130.1500n {vdd} 230.0000n {vdd} 230.1500n 0 330.0000n 0 330.1500n {vdd} 430.0000n {vdd} 430.1500n 0 530.0000n 0 530.1500n {vdd} 630.0000n {vdd} 630.1500n 0)
-ra0 a0_s A0 1k
-vtsplit tsplit_s 0 0
-rtsplit tsplit_s TSPLIT 1k
-vd0 d0_s 0 pwl(0 0 106.5000n 0 106.6500n {vdd} 206.5000n {vdd} 206.6500n 0 306.5000n 0 306.6500n {vdd} 406.5000n {vdd} 406.6500n 0 506.5000n 0 506.6500n {vdd} 606.5000n {vdd} 606.6500n 0)
-rd0 d0_s D0 1k
-vd1 d1_s 0 pwl(0 {vdd} 106.5000n {vdd} 106.6500n 0 206.5000n 0 206.6500n {vdd} 306.5000n {vdd} 306.6500n 0 406.5000n 0 406.6500n {vdd} 506.5000n {vdd} 506.6500n 0 606.5000n 0 606.6500n {vdd})
-rd1 d1_s D1 1k
+.include $ROOT/benches/power_split/pins.sp
 
 * ctrl, timing and the row decoder, each on a supply of its own
 vctrl VCTRL 0 {vdd}
