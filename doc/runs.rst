@@ -554,3 +554,50 @@ away. It has not been run since the timing rework.
 ``signoff sim signoff/sram16x16.toml trim_fixed --corner tt --samples 2`` held each sample's code found at
 1.2 V and 25 C within 1.45 mV at 0.9 and 1.32 V and at 0 and 85 C. Runs on the first cut's timing, whose
 equalizer shorted the split, gave up to 11.7 mV and are not a figure of this design.
+
+Supply current by block
+-----------------------
+
+``make power-split`` runs the timing block with ctrl and the row decoder, and one column with its 16 cells,
+each block on a supply of its own, with the power bench's pins at tt, 1.2 V, 20 MHz, and multiplies the
+column by 16 (schematic, the design as landed, with the first cut's sense amplifier and trim):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Current (uA)
+     - Budget (uA)
+   * - Bitline precharge rails
+     - 7.98
+     - 8.5
+   * - ctrl
+     - 4.41
+     - 4.5
+   * - Row decoder and word lines
+     - 2.06
+     - 2.1
+   * - Write drivers and D latches
+     - 2.54
+     - 2.0
+   * - Sense amplifiers
+     - 45.21
+     - 8.0
+   * - Trim
+     - 4.36
+     - 0.3
+   * - Output latches
+     - 3.08
+     - 1.5
+   * - Timing
+     - 6.38
+     - 2.5
+   * - Array
+     - 0.18
+     - 0.1
+   * - Sum of the blocks
+     - 76.20
+     - 29.5
+
+The power bench gave 75.90 uA for the whole macro in the same conditions. The timing block's line carries the
+first cut's SAE load (9.8 fF a column); with the lean sense path of the second attempt it was 4.52 uA.
