@@ -190,7 +190,9 @@ waveforms, and parts of it were run again apart from the project. Its findings a
      - ``.tran 0.1n`` capped every step, so March X took 30 to 34 CPU-minutes and CI 87 minutes.
      - breaks the CI aim
      - Step settings chosen from a measured comparison at tt and ff, 1.32 V (``doc/runs.rst``, Step
-       settings).
+       settings). readwrite runs at reltol = 1e-4 with a 2 ns step limit. Gear with a 0.5 ns limit failed
+       to converge at two corners of March X, so March X and reset keep the 0.1 ns cap, and a March run
+       still takes more than 25 CPU-minutes.
      - ``make step-compare``; CI's time in the README.
    * - S7
      - One code a die: a code found at one supply was not held over supply and temperature.

@@ -86,6 +86,12 @@ Sense amplifier kick could reach the selected cell
    after it. The timing bench holds both orders at every corner (``sae_after_word_line``,
    ``precharge_after_sae``).
 
+March X stopped on "timestep too small" with gear
+   Gear at reltol = 1e-3 with a largest step of 0.5 ns matched the capped reference on readwrite at tt and ff,
+   1.32 V, and on March X at tt, 0.9 V and ff, 1.32 V, but on the landed design it stopped at fs, 0.9 V (a node
+   of ctrl, 257 ns) and ss, 1.32 V (the TSPLIT pin, 466 ns) in CI. March X and reset went back to the step
+   capped at 0.1 ns with reltol = 1e-3.
+
 Sense amplifier and trim
 ------------------------
 

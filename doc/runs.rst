@@ -399,12 +399,15 @@ March X itself was then run with gear at reltol = 1e-3 (same design, row-stripe 
      - 0.29
 
 The step limit is no longer what sets March X's time: its 101 cycles need about 130 timepoints each for their
-edges, and each timepoint costs about 0.13 s for the whole macro. The benches therefore use gear at
-reltol = 1e-3 with a largest step of 0.5 ns for March X and reset, and reltol = 1e-4 with a largest step of
-2 ns for readwrite, whose write time and bitline history are timing figures. The power bench (15 cycles at
-20 MHz, tt, 1.2 V, same design) gave 84.02 uA with the step capped at 0.1 ns and reltol = 1e-3 (8,053
-timepoints, 510 s) and 83.09 uA with gear and a largest step of 0.5 ns (3,189 timepoints, 351 s). Its figure is
-held to a limit, so it keeps the capped setting until a reference at reltol = 1e-4 shows which is closer. A March run still takes 28 to 34
+edges, and each timepoint costs about 0.13 s for the whole macro. Gear with a 0.5 ns limit was then taken for
+March X and reset, but in CI on the landed design (new timing block and write driver) March X stopped with
+"timestep too small" at fs, 0.9 V (257 ns, a node of ctrl) and at ss, 1.32 V (466 ns, the TSPLIT pin), which
+voids the run. March X and reset therefore keep the step capped at 0.1 ns with reltol = 1e-3, the setting that
+passed at every corner before, and readwrite uses reltol = 1e-4 with a largest step of 2 ns (the same figures
+as the capped reference at both corners for 10% less CPU). March X stays at 28 to 42 CPU-minutes a run, above
+the aim of 25. The power bench (15 cycles at 20 MHz, tt, 1.2 V, first cut) gave 84.02 uA with the step capped
+and reltol = 1e-3 (8,053 timepoints, 510 s) and 83.09 uA with gear and a largest step of 0.5 ns (3,189
+timepoints, 351 s); its figure is held to a limit, so it keeps the capped setting. A March run still takes 28 to 34
 CPU-minutes on this design, above the aim of 25.
 
 Whole macro
