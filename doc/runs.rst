@@ -552,7 +552,12 @@ at tt without mismatch, on the first cut's timing block: all 16 codes were 7, wi
 +3.0 and +3.5 mV and code 8 between -4.0 and -3.5 mV, so the offset at the codes found was within 4 mV at 1 mV
 resolution (58 procedure reads, 1520 s, with RST_N pulsed before each read). Without the RST_N pulse the
 reads showed the history described in ``doc/failures.rst``. The column bench picked code 8 there, about 1 mV
-away. It has not been run since the timing rework.
+away.
+
+On the landed design (timing rework, equalize off in a split read) ``make split-read`` found code 7 on all 16
+columns from the pins alone, each column's offset at that code between 0 and +1 mV (the final sweep's 1 mV
+steps), within the 4 mV of the specification: 40 procedure reads, 39 simulated, 2031 s on one core, without the
+RST_N pulse.
 
 ``signoff sim signoff/sram16x16.toml trim_fixed --corner tt --samples 2`` held each sample's code found at
 1.2 V and 25 C within 1.45 mV at 0.9 and 1.32 V and at 0 and 85 C. Runs on the first cut's timing, whose
