@@ -142,7 +142,9 @@ History between split reads of the whole macro
    previous Q for reads within a few millivolts of the threshold (for example Q = 0 at +2 and +3 mV after a
    read at -4 mV). Near the threshold OUT and OUTB sat at about 0.53 V for about 1 ns and Q glitched and
    returned. The amplifier must resolve fully and restore its nodes within SAE; until a cut does,
-   ``make split-read`` can pulse RST_N before each read (``--clear``).
+   ``make split-read`` can pulse RST_N before each read (``--clear``). On the landed timing block, whose split
+   read keeps equalize off and ends SAE with the delayed clock, the plain run found code 7 on every column
+   with the offset between 0 and +1 mV (``doc/runs.rst``).
 
 Control logic and flow
 ----------------------
