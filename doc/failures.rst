@@ -146,6 +146,12 @@ History between split reads of the whole macro
    read keeps equalize off and ends SAE with the delayed clock, the plain run found code 7 on every column
    with the offset between 0 and +1 mV (``doc/runs.rst``).
 
+A recovered singular matrix stopped a trim sample
+   In CI one trim sample at tt stopped on ngspice's "Warning: singular matrix" at an off PMOS stack of the
+   timing block during the operating point, although gmin stepping then converged. The session now fails on
+   "no convergence", "aborted", errors and "timestep too small", and passes that warning; the sample then gave
+   a trimmed offset within 4 mV (``signoff sim signoff/sram16x16.toml trim --corner tt --samples 7``).
+
 Control logic and flow
 ----------------------
 

@@ -5,6 +5,20 @@ import subprocess
 
 FAILURE_WORDS = ("error", "aborted", "timestep too small", "singular matrix", "no convergence")
 
+# gmin stepping recovers from these, and a solve that does not recover ends in "no convergence" or "aborted"
+RECOVERED = ("warning: singular matrix",)
+
+
+def failure(lines):
+    """The first line of ngspice output that reports a failed simulation, or None."""
+    for line in lines:
+        lowered = line.strip().lower()
+        if "echo" in lowered or lowered.startswith(RECOVERED):
+            continue
+        if any(word in lowered for word in FAILURE_WORDS):
+            return line.strip()
+    return None
+
 
 class SimulationError(RuntimeError):
     pass
@@ -38,12 +52,9 @@ class Session:
                 break
             output.append(line)
         text = "".join(output)
-        for line in output:
-            lowered = line.lower()
-            if "echo" in lowered:
-                continue
-            if any(word in lowered for word in FAILURE_WORDS):
-                raise SimulationError(f"ngspice reported: {line.strip()}")
+        reported = failure(output)
+        if reported:
+            raise SimulationError(f"ngspice reported: {reported}")
         return text
 
     # Read one scalar printed as name = value
