@@ -123,8 +123,8 @@ precharge rails. The production procedure reads every code at zero split, then t
 at +/-4 mV, votes three reads where a read comes out backwards, and ranks the candidates on a falling split
 of eight levels, so that read noise neither stops a good die nor picks a worse code. It runs from a tester's
 script as ``python3 -m sram16x16.trim --vdd 1.2``, which writes one request line a read on stdout and takes Q
-back on stdin; ``--help`` gives the protocol. The code found is then held for life, at every supply and
-temperature (row ``trim_fixed_code``).
+back on stdin; ``--help`` gives the protocol. The code found is held for life. On the schematic a code found at
+1.2 V and 25 C leaves up to 5.64 mV at ss, 0.9 V, 0 C, over the 4 mV limit (row ``trim_fixed_code``, unmet).
 
 Operating conditions
 --------------------

@@ -199,7 +199,8 @@ waveforms, and parts of it were run again apart from the project. Its findings a
      - fails dies in use if it drifts
      - The ``trim_fixed`` bench finds each sample's code at 1.2 V and 25 C with the production procedure and
        holds it at 0.9 and 1.32 V and at 0 and 85 C.
-     - Row ``trim_fixed_code`` at every process corner, 4 samples each; ``make trim-fixed`` with 10.
+     - Row ``trim_fixed_code`` at every process corner, 4 samples each; ``make trim-fixed`` with 10. Unmet:
+       5.64 mV at ss, 0.9 V, 0 C in CI, listed in ``signoff/pending``.
    * - S8
      - ``make readwrite`` gave no plain verdict and no waveform, the trim's command-line entries accepted
        anything, and the documents named a make target that did not exist.

@@ -609,3 +609,16 @@ column by 16 (schematic, the design as landed, with the first cut's sense amplif
 
 The power bench gave 75.90 uA for the whole macro in the same conditions. The timing block's line carries the
 first cut's SAE load (9.8 fF a column); with the lean sense path of the second attempt it was 4.52 uA.
+
+CI
+--
+
+The last CI run before landing (``.ci/run`` on a clean clone with an empty HOME, 8 cores) took 64 minutes. March X
+ran 22,500 to 22,700 timepoints at 0.9 V and 23,200 to 23,300 at 1.32 V, with 0 errors at all ten points, and
+the eight runs of the first wave took about 40 minutes each beside the other benches. The trim bench took about
+34 s a sample (45 reads). ``sa_offset_trimmed`` was at most 2.98 mV on 40 samples at each corner (raw offset up to
+24.1 mV, split ratio at least 0.92), except that one sample at tt stopped on a recovered singular-matrix warning;
+the session fix that passes that warning came after this run, and the sample then gave a trimmed offset within
+4 mV in a run of its own. ``trim_fixed_code`` held the code within 4 mV on 17 of 20 samples and reached
+5.64 mV at ss, 0.9 V, 0 C (listed in ``signoff/pending``). ``supply_current`` (75.9 uA) and
+``model_access_time`` failed as listed. Every other row passed.
