@@ -366,22 +366,16 @@ def power_split_pins():
     sequence = power_sequence()
     lines, _ = stimulus(sequence)
     wanted = ("rst_n", "ce", "we", "a3", "a2", "a1", "a0", "tsplit", "d0", "d1")
-    pins = [line for line in lines if line.split()[0][1:].split("_")[0] in wanted
-            or line.split()[0][1:] in wanted]
+    pins = [line for line in lines if line.split()[0][1:] in wanted]
     return "\n".join(["* power split pins of sram16x16", HEADER.rstrip("\n")] + clock(sequence) + pins) + "\n"
 
 
 def power():
     """Alternating read and write of checkerboard words at 20 MHz."""
-    sequence = Sequence(50e-9, checkerboard)
-    sequence.add("reset")
+    sequence = power_sequence()
 
-    # one pair to settle, then six pairs measured; every word starts set by .ic
-    for step in range(7):
-        sequence.add("read", step % 4)
-        sequence.add("write", 4 + step % 4, checkerboard(step) ^ 0xFFFF)
-        if step == 0:
-            first = len(sequence.cycles)
+    # every word starts set by .ic; the pair after reset settles, the six after it are measured
+    first = 3
     _, expected = stimulus(sequence)
     start = sequence.rise(first)
     stop = sequence.rise(len(sequence.cycles))
