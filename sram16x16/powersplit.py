@@ -6,8 +6,9 @@ import re
 import subprocess
 import sys
 
+from sram16x16.spicesession import write_spiceinit
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 LEAVES = ("bitcell", "precharge", "wdrv", "sa", "trim", "doutlat", "predec", "rowdrv", "timing")
 COLUMNS = 16
 CORNER = {"process": "tt", "vdd": 1.2, "temp": 25}
@@ -104,11 +105,7 @@ def run_deck(name, folder, corner=CORNER):
     deck = os.path.join(ROOT, "benches", "power_split", f"{name}.sp")
     folder = os.path.abspath(os.path.join(folder, name))
     os.makedirs(folder, exist_ok=True)
-    kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice")
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\nset ng_nomodcheck\n")
-        for model in OSDI:
-            handle.write(f"osdi {kit}/osdi/{model}\n")
+    write_spiceinit(folder)
     with open(os.path.join(folder, "run.sp"), "w") as handle:
         handle.write(deck_text(deck, corner) + "\n")
     print(f"power split: running {name} at {corner['process']}, {corner['vdd']} V, {corner['temp']} C", flush=True)

@@ -1,5 +1,6 @@
 # Interactive ngspice session
 
+import os
 import re
 import subprocess
 
@@ -18,6 +19,18 @@ def failure(lines):
         if any(word in lowered for word in FAILURE_WORDS):
             return line.strip()
     return None
+
+
+OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+
+
+def write_spiceinit(folder):
+    """An ngspice start-up file in folder: one thread and the kit's compiled models."""
+    kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice")
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("set num_threads=1\nset ng_nomodcheck\n")
+        for model in OSDI:
+            handle.write(f"osdi {kit}/osdi/{model}\n")
 
 
 class SimulationError(RuntimeError):

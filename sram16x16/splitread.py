@@ -6,12 +6,11 @@ import sys
 import time
 import tomllib
 
-from sram16x16.spicesession import Session, SimulationError
+from sram16x16.spicesession import Session, SimulationError, write_spiceinit
 from sram16x16.trim import COLUMNS, TrimError, find_codes, rails, trim_word
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LIMITS = os.path.join(ROOT, "signoff", "sram16x16.limits.toml")
-OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 LEAVES = ("bitcell", "precharge", "wdrv", "sa", "trim", "doutlat", "predec", "rowdrv", "timing")
 TRIM_SPLIT = 0.004
 CHECK_SPLITS = [step / 1000 for step in range(-4, 5)]
@@ -207,11 +206,7 @@ def main(argv=None):
     # Own ngspice start-up file with the kit's compiled models
     folder = os.path.abspath(arguments.out)
     os.makedirs(folder, exist_ok=True)
-    kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice")
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\nset ng_nomodcheck\n")
-        for model in OSDI:
-            handle.write(f"osdi {kit}/osdi/{model}\n")
+    write_spiceinit(folder)
     environment = dict(os.environ, SPICE_USERINIT_DIR=folder)
 
     start = time.time()

@@ -8,13 +8,13 @@ import tomllib
 
 from sram16x16.column import ColumnTester
 from sram16x16.offset import find_offset
+from sram16x16.spicesession import write_spiceinit
 from sram16x16.trim import rails
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LIMITS = os.path.join(ROOT, "signoff", "sram16x16.limits.toml")
 WINDOW = 0.080
 ITERATIONS = 10
-OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
 
 def corner_table():
@@ -30,10 +30,7 @@ def sweep(name, output):
     os.makedirs(folder, exist_ok=True)
 
     # Own ngspice start-up file with the kit's compiled models
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\nset ng_nomodcheck\n")
-        for model in OSDI:
-            handle.write(f"osdi {kit}/osdi/{model}\n")
+    write_spiceinit(folder)
     environment = dict(os.environ, SPICE_USERINIT_DIR=folder)
 
     # Typical device models at the corner, no mismatch
