@@ -110,36 +110,47 @@ def measure(tester):
     return code, results
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="sense amplifier trim bench on the tester's path, run by signoff")
+def run_bench(name, description, measure, argv=None):
+    """Shared body of the trim benches: signoff's settings, one column tester, the figures."""
+    parser = argparse.ArgumentParser(description=description)
     parser.parse_args(argv)
 
     try:
         setup = signoff_environment(os.environ)
     except SetupError as error:
-        print(f"trim bench: {error}", file=sys.stderr, flush=True)
+        print(f"{name} bench: {error}", file=sys.stderr, flush=True)
         return 2
     start = time.time()
-    progress(f"corner {setup['corner']} sample {setup['seed']} at {setup['vdd']} V")
+    print(f"{name}: corner {setup['corner']} sample {setup['seed']} at {setup['vdd']} V", flush=True)
 
     tester = None
     try:
         tester = ColumnTester(setup["folder"], setup["header"], setup["netlists"], setup["vdd"])
-        progress(f"SAE at {tester.sae_rise_ns:.3f} ns, tail on at {tester.tail_on_ns:.3f} ns, "
-                 f"SAE off at {tester.sae_fall_ns:.3f} ns")
+        print(f"{name}: SAE at {tester.sae_rise_ns:.3f} ns, tail on at {tester.tail_on_ns:.3f} ns, "
+              f"SAE off at {tester.sae_fall_ns:.3f} ns", flush=True)
         code, results = measure(tester)
-        results = {"split_ratio": tester.split_ratio, **results}
     except (TrimError, OffsetError, SimulationError, OSError) as error:
-        print(f"trim bench failed: {error}", file=sys.stderr, flush=True)
+        print(f"{name} bench failed: {error}", file=sys.stderr, flush=True)
         return 1
     finally:
         if tester:
             tester.close()
 
-    progress(f"code {code}, {tester.reads} reads, {tester.undecided} undecided, {time.time() - start:.1f} s")
-    for name, value in results.items():
-        print(f"{name} = {value:.3f}")
+    print(f"{name}: code {code}, {tester.reads} reads, {tester.undecided} undecided, "
+          f"{time.time() - start:.1f} s", flush=True)
+    for figure, value in results.items():
+        print(f"{figure} = {value:.3f}")
     return 0
+
+
+def measure_with_ratio(tester):
+    code, results = measure(tester)
+    return code, {"split_ratio": tester.split_ratio, **results}
+
+
+def main(argv=None):
+    return run_bench("trim", "sense amplifier trim bench on the tester's path, run by signoff",
+                     measure_with_ratio, argv)
 
 
 if __name__ == "__main__":

@@ -1,16 +1,11 @@
 # One trim code over supply and temperature
 
-import argparse
-import os
 import sys
-import time
 
-from sram16x16.column import ColumnTester
-from sram16x16.offset import OffsetError, find_offset
-from sram16x16.spicesession import SimulationError
-from sram16x16.trim import TrimError, find_codes
+from sram16x16.offset import find_offset
+from sram16x16.trim import find_codes
 from sram16x16.trimbench import (
-    RAW_WINDOW, TRIM_SPLIT, CachedTester, SetupError, reader, signoff_environment, window)
+    RAW_WINDOW, TRIM_SPLIT, CachedTester, reader, run_bench, window)
 
 FIND_SUPPLY = 1.2
 FIND_TEMPERATURE = 25
@@ -62,34 +57,9 @@ def measure(tester):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(
-        description=f"trim code found at {FIND_SUPPLY} V and {FIND_TEMPERATURE} C, then held at "
-                    "0.9 and 1.32 V and 0 and 85 C at the corner's process; run by signoff")
-    parser.parse_args(argv)
-
-    try:
-        setup = signoff_environment(os.environ)
-    except SetupError as error:
-        print(f"trim_fixed bench: {error}", file=sys.stderr, flush=True)
-        return 2
-    start = time.time()
-    progress(f"corner {setup['corner']} sample {setup['seed']}")
-
-    tester = None
-    try:
-        tester = ColumnTester(setup["folder"], setup["header"], setup["netlists"], setup["vdd"])
-        code, results = measure(tester)
-    except (TrimError, OffsetError, SimulationError, OSError) as error:
-        print(f"trim_fixed bench failed: {error}", file=sys.stderr, flush=True)
-        return 1
-    finally:
-        if tester:
-            tester.close()
-
-    progress(f"code {code}, {tester.reads} reads, {time.time() - start:.1f} s")
-    for name, value in results.items():
-        print(f"{name} = {value:.3f}")
-    return 0
+    description = (f"trim code found at {FIND_SUPPLY} V and {FIND_TEMPERATURE} C, then held at "
+                   "0.9 and 1.32 V and 0 and 85 C at the corner's process; run by signoff")
+    return run_bench("trim_fixed", description, measure, argv)
 
 
 if __name__ == "__main__":

@@ -3,46 +3,15 @@
 import pytest
 
 from sram16x16.trim import TrimError, find_codes
+from synthetic_tester import SyntheticTester
+from synthetic_tester import linear as synthetic_linear
 
 VDD = 1.2
 STEP = 0.0045
 
 
-class SyntheticTester:
-    """Q bit c is 1 when the split exceeds that column's offset at its code."""
-
-    def __init__(self, offsets, garble=None):
-        self.offsets = offsets
-        self.garble = garble
-        self.split = 0.0
-        self.trim = 0
-        self.reads = 0
-
-    def set_rails(self, vpre_t, vpre_c):
-        self.split = vpre_t - vpre_c
-
-    def set_trim(self, trim):
-        self.trim = trim
-
-    def read(self):
-        self.reads += 1
-        if self.garble and self.reads == self.garble[0]:
-            return self.garble[1]
-        q = 0
-        for column, offset in self.offsets.items():
-            code = (self.trim >> (4 * column)) & 15
-            if self.split > offset(code):
-                q |= 1 << column
-        return q
-
-
 def linear(raw, step=STEP, carry=0.0):
-    def offset(code):
-        value = raw - step * (code - 7.5)
-        if code >= 8:
-            value += carry * step
-        return value
-    return offset
+    return synthetic_linear(raw, step, carry)
 
 
 RESOLUTION = 0.004 / 8

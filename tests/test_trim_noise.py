@@ -6,6 +6,7 @@ import random
 import pytest
 
 from sram16x16.trim import TrimError, find_codes
+from synthetic_tester import SyntheticTester, linear
 
 VDD = 1.2
 STEP = 0.0045
@@ -21,35 +22,9 @@ NOISE = float(os.environ.get("TRIM_READ_NOISE_MV", "0.17")) / 1e3
 STRESS_NOISE = 0.9e-3
 
 
-class NoisyTester:
-    """Q bit c is 1 when the split plus Gaussian read noise exceeds that column's offset at its code."""
-
-    def __init__(self, raw, noise, step, generator):
-        self.raw = raw
-        self.noise = noise
-        self.step = step
-        self.generator = generator
-        self.split = 0.0
-        self.trim = 0
-        self.reads = 0
-
-    def offset(self, column, code):
-        return self.raw[column] - self.step * (code - 7.5)
-
-    def set_rails(self, vpre_t, vpre_c):
-        self.split = vpre_t - vpre_c
-
-    def set_trim(self, trim):
-        self.trim = trim
-
-    def read(self):
-        self.reads += 1
-        q = 0
-        for column in range(16):
-            code = (self.trim >> (4 * column)) & 15
-            if self.split + self.generator.gauss(0.0, self.noise) > self.offset(column, code):
-                q |= 1 << column
-        return q
+def noisy_tester(raw, noise, step, generator):
+    offsets = {column: linear(raw[column], step) for column in range(16)}
+    return SyntheticTester(offsets, noise=noise, generator=generator)
 
 
 def run_dies(noise, step=STEP, seed=1, dies=DIES):
@@ -60,7 +35,7 @@ def run_dies(noise, step=STEP, seed=1, dies=DIES):
     reads = 0
     for _ in range(dies):
         raw = [generator.gauss(0.0, RAW_SIGMA) for _ in range(16)]
-        tester = NoisyTester(raw, noise, step, generator)
+        tester = noisy_tester(raw, noise, step, generator)
         try:
             codes = find_codes(tester, VDD)
         except TrimError:
@@ -68,7 +43,7 @@ def run_dies(noise, step=STEP, seed=1, dies=DIES):
             continue
         finally:
             reads += tester.reads
-        worst = max(abs(tester.offset(column, code)) for column, code in codes.items())
+        worst = max(abs(tester.offsets[column](code)) for column, code in codes.items())
         if worst > LIMIT:
             above += 1
     return stopped / dies, above / dies, reads / dies
@@ -93,7 +68,7 @@ def test_noiseless_dies_all_within_half_step():
     generator = random.Random(7)
     for _ in range(50):
         raw = [generator.gauss(0.0, RAW_SIGMA) for _ in range(16)]
-        tester = NoisyTester(raw, 0.0, STEP, generator)
+        tester = noisy_tester(raw, 0.0, STEP, generator)
         codes = find_codes(tester, VDD)
         for column, code in codes.items():
-            assert abs(tester.offset(column, code)) <= STEP / 2 + LIMIT / 8
+            assert abs(tester.offsets[column](code)) <= STEP / 2 + LIMIT / 8
