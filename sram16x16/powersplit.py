@@ -6,7 +6,7 @@ import re
 import subprocess
 import sys
 
-from sram16x16.spicesession import write_spiceinit
+from sram16x16.spicesession import failure, write_spiceinit
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LEAVES = ("bitcell", "precharge", "wdrv", "sa", "trim", "doutlat", "predec", "rowdrv", "timing")
@@ -28,7 +28,6 @@ BLOCKS = (
 )
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
-FAILURE = re.compile(r"\berror\b|\baborted\b|timestep too small|singular matrix|no convergence", re.IGNORECASE)
 
 
 class SplitError(RuntimeError):
@@ -37,9 +36,9 @@ class SplitError(RuntimeError):
 
 def parse_figures(text, names):
     """The figures printed as 'name = value'; every one in names must be there and numeric."""
-    for line in text.splitlines():
-        if FAILURE.search(line):
-            raise SplitError(f"simulator reported: {line.strip()}")
+    reported = failure(text.splitlines())
+    if reported:
+        raise SplitError(f"simulator reported: {reported}")
     figures = {}
     for line in text.splitlines():
         match = FIGURE.match(line)

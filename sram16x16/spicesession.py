@@ -4,7 +4,8 @@ import os
 import re
 import subprocess
 
-FAILURE_WORDS = ("error", "aborted", "timestep too small", "singular matrix", "no convergence")
+# Whole words, so that a figure such as "errors = 0" is no failure
+FAILURE = re.compile(r"\berror\b|\baborted\b|timestep too small|singular matrix|no convergence", re.IGNORECASE)
 
 # gmin stepping recovers from these, and a solve that does not recover ends in "no convergence" or "aborted"
 RECOVERED = ("warning: singular matrix",)
@@ -16,7 +17,7 @@ def failure(lines):
         lowered = line.strip().lower()
         if "echo" in lowered or lowered.startswith(RECOVERED):
             continue
-        if any(word in lowered for word in FAILURE_WORDS):
+        if FAILURE.search(lowered):
             return line.strip()
     return None
 

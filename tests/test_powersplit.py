@@ -72,3 +72,9 @@ def test_power_total_from_log_and_missing_log():
     assert powersplit.power_total(os.path.join(CASES, "power_run.log")) == pytest.approx(29.0777)
     with pytest.raises(powersplit.SplitError, match="no power bench log"):
         powersplit.power_total(os.path.join(CASES, "absent.log"))
+
+
+def test_recovered_singular_matrix_passes():
+    text = "Warning: singular matrix:  check node xcol.x1.n3\n" + read("periphery.log")
+    values = powersplit.parse_figures(text, PERIPHERY)
+    assert set(values) == set(PERIPHERY)

@@ -23,3 +23,12 @@ def test_timestep_too_small_is_a_failure():
 
 def test_echoed_marker_is_ignored():
     assert failure(["echo errors = 0\n", "END_OF_STEP_3\n"]) is None
+
+
+def test_error_count_figure_is_no_failure():
+    assert failure(["errors = 0\n"]) is None
+    assert failure(["  power_errors = 2\n"]) is None
+
+
+def test_error_line_without_echo_is_a_failure():
+    assert failure(["Error on line 12: unknown subckt\n"]) == "Error on line 12: unknown subckt"
