@@ -9,7 +9,7 @@ LEAVES = bitcell precharge wdrv sa trim doutlat predec rowdrv timing
 LEAF_NETLISTS = $(patsubst %,build/xschem/%.spice,$(LEAVES))
 
 .PHONY: all leaves unit-tests test readwrite readwrite-corners offcurrent setup
-all: leaves macro ctrl benches
+all: leaves macro ctrl benches layout
 
 # Set-up on a fresh machine: the Python packages of requirements.txt, and patch and gawk from Debian
 # (signoff applies the planted faults with patch; the margin targets use awk). The EDA tools, signoff
