@@ -50,6 +50,15 @@ Write time over 4.5 ns with a longer decode chain
    readwrite, 4.48 ns in the timing bench), which leaves the decode delay at 0.98 ns at ff, 1.32 V, 0 C, below
    the project's 1.0 ns line (listed in ``signoff/pending``).
 
+Decode delay at the fast crossing, two more attempts
+   Three attempts in all have tried to bring the decode delay at ff, 1.32 V, 0 C up to the 1.0 ns line without
+   passing 4.5 ns of write time at ss, 0.9 V, 85 C (the first is the entry above). A row driver with 1.5 times
+   the word-line pull-up and NAND width left the write time at 4.44 ns, so the write is limited by the cell and
+   not by the word line. An RC stage (an rhigh resistor into a 2.5 um cap_cmim) in the CKD chain added 0.36 ns
+   at ff, 1.32 V, 0 C but 1.10 ns at ss, 0.9 V, 85 C, because the inverters that drive and read its slow edge
+   spread as much as the chain does (ratio 3.05 against 3.2 for the chain). Both ran on the timing bench at
+   the two crossings (schematic). The case stays in ``signoff/pending`` with 0.99 ns.
+
 SAE after the word line nearly lost
    The lighter SAE load of the new sense amplifier brought SAE to within 0.11 ns of the word line's fall at ff,
    1.32 V, 0 C. The word-line tail now uses L = 0.4 um (0.16 ns).
