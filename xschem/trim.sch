@@ -223,9 +223,9 @@ C {devices/lab_pin.sym} 20 600 2 0 {name=l64 lab=VSS}
 T {clears K0 while SAE is low} -40 645 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 600 0 0 {name=MNCAP3
 l=0.13u
-w=4.1u
+w=0.5u
 ng=1
-m=1
+m=8
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -233,12 +233,12 @@ C {devices/lab_pin.sym} 320 570 2 0 {name=l65 lab=TB}
 C {devices/lab_pin.sym} 280 600 0 0 {name=l66 lab=K3}
 C {devices/lab_pin.sym} 320 630 2 0 {name=l67 lab=TB}
 C {devices/lab_pin.sym} 320 600 2 0 {name=l68 lab=VSS}
-T {off device, overlap coupling only, weight 8} 260 645 0 0 0.2 0.2 {}
+T {off device, overlap coupling only, 8 units} 260 645 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=MNCAP2
 l=0.13u
-w=2u
+w=0.5u
 ng=1
-m=1
+m=4
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -246,12 +246,12 @@ C {devices/lab_pin.sym} 620 570 2 0 {name=l69 lab=TB}
 C {devices/lab_pin.sym} 580 600 0 0 {name=l70 lab=K2}
 C {devices/lab_pin.sym} 620 630 2 0 {name=l71 lab=TB}
 C {devices/lab_pin.sym} 620 600 2 0 {name=l72 lab=VSS}
-T {off device, overlap coupling only, weight 4} 560 645 0 0 0.2 0.2 {}
+T {off device, overlap coupling only, 4 units} 560 645 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 600 0 0 {name=MNCAP1
 l=0.13u
-w=1u
+w=0.5u
 ng=1
-m=1
+m=2
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -259,7 +259,7 @@ C {devices/lab_pin.sym} 920 570 2 0 {name=l73 lab=TB}
 C {devices/lab_pin.sym} 880 600 0 0 {name=l74 lab=K1}
 C {devices/lab_pin.sym} 920 630 2 0 {name=l75 lab=TB}
 C {devices/lab_pin.sym} 920 600 2 0 {name=l76 lab=VSS}
-T {off device, overlap coupling only, weight 2} 860 645 0 0 0.2 0.2 {}
+T {off device, overlap coupling only, 2 units} 860 645 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=MNCAP0
 l=0.13u
 w=0.5u
@@ -272,12 +272,12 @@ C {devices/lab_pin.sym} 1220 570 2 0 {name=l77 lab=TB}
 C {devices/lab_pin.sym} 1180 600 0 0 {name=l78 lab=K0}
 C {devices/lab_pin.sym} 1220 630 2 0 {name=l79 lab=TB}
 C {devices/lab_pin.sym} 1220 600 2 0 {name=l80 lab=VSS}
-T {off device, overlap coupling only, weight 1} 1160 645 0 0 0.2 0.2 {}
+T {off device, overlap coupling only, 1 unit} 1160 645 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MNCAPA
 l=0.13u
-w=3.75u
+w=0.5u
 ng=1
-m=1
+m=7
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -285,12 +285,12 @@ C {devices/lab_pin.sym} 20 770 2 0 {name=l81 lab=TA}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l82 lab=KICK}
 C {devices/lab_pin.sym} 20 830 2 0 {name=l83 lab=TA}
 C {devices/lab_pin.sym} 20 800 2 0 {name=l84 lab=VSS}
-T {fixed kick of 7.5 weights centres the range} -40 845 0 0 0.2 0.2 {}
+T {fixed kick of 7 units, balanced at code 8} -40 845 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 800 0 0 {name=MNBAL
 l=0.13u
-w=3.75u
+w=0.5u
 ng=1
-m=1
+m=8
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -298,4 +298,7 @@ C {devices/lab_pin.sym} 320 770 2 0 {name=l85 lab=TA}
 C {devices/lab_pin.sym} 280 800 0 0 {name=l86 lab=VSS}
 C {devices/lab_pin.sym} 320 830 2 0 {name=l87 lab=TA}
 C {devices/lab_pin.sym} 320 800 2 0 {name=l88 lab=VSS}
-T {balances the TB overlap load} 260 845 0 0 0.2 0.2 {}
+T {8 units, so TA carries 15 units like TB} 260 845 0 0 0.2 0.2 {}
+T {Each leg is m copies of one 0.5/0.13 um unit, as the layout draws them. Written as one device with ng fingers,
+a leg would get up to 30% less coupling per unit from the kit model than separate units do,
+which broke the binary weights at the major carry.} 0 900 0 0 0.2 0.2 {}
