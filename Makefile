@@ -61,11 +61,25 @@ include $(wildcard mk/*.mk)
 MACRO_SPICE = spice/wireload.sp spice/array.sp spice/rowdec.sp spice/column.sp spice/sram16x16.sp build/spice/ctrl.sp
 
 .PHONY: macro
-macro: build/spice/sram16x16.sp
+macro: build/spice/sram16x16.sp build/spice/sram16x16_drawn.sp
 
 build/spice/sram16x16.sp: $(MACRO_SPICE)
 	@mkdir -p build/spice
 	cat $(MACRO_SPICE) > $@
+
+# The same macro with the drawn cells as extracted, which the whole-macro benches simulate
+DRAWN = bitcell sa trim
+DRAWN_NETLISTS = $(patsubst %,build/extracted/%.spice,$(DRAWN)) \
+	$(patsubst %,build/xschem/%.spice,$(filter-out $(DRAWN),$(LEAVES)))
+KIT_CELLS = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+build/spice/sram16x16_drawn.sp: build/spice/sram16x16.sp $(DRAWN_NETLISTS) scripts/drawn_netlist.py
+	$(PYTHON) scripts/drawn_netlist.py $@ build/spice/sram16x16.sp $(DRAWN_NETLISTS) --kit-cells $(KIT_CELLS)
+
+# signoff's extraction, after its LVS match
+build/extracted/%.spice: build/layout/%.gds build/xschem/%.spice signoff/%.toml
+	signoff extract signoff/$*.toml $*
+	@test -s $@ || { echo "no extracted netlist for $*"; exit 1; }
 
 spice/array.sp spice/rowdec.sp spice/sram16x16.sp: scripts/gen_netlists.py
 	$(PYTHON) scripts/gen_netlists.py

@@ -6,7 +6,7 @@ import re
 import subprocess
 import sys
 
-from sram16x16.spicesession import failure, write_spiceinit
+from sram16x16.spicesession import failure, leaf_netlist, write_spiceinit
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LEAVES = ("bitcell", "precharge", "wdrv", "sa", "trim", "doutlat", "predec", "rowdrv", "timing")
@@ -93,9 +93,9 @@ def deck_text(deck, corner):
         f".param vdd={corner['vdd']}",
     ]
     for cell in LEAVES:
-        path = os.path.join(ROOT, "build", "xschem", f"{cell}.spice")
+        path = leaf_netlist(os.path.join(ROOT, "build"), cell)
         if not os.path.exists(path):
-            raise SplitError(f"missing leaf netlist {path} (make leaves)")
+            raise SplitError(f"missing leaf netlist {path} (make macro)")
         header.append(f".include {path}")
     return "\n".join(header + [line.replace("$ROOT", ROOT) for line in body])
 

@@ -22,6 +22,15 @@ def failure(lines):
     return None
 
 
+# Cells that are drawn: their runs outside signoff take signoff's extraction (make macro)
+DRAWN = ("bitcell", "sa", "trim")
+
+
+def leaf_netlist(build, cell):
+    """The netlist of a leaf cell: extracted when it is drawn, else its schematic"""
+    return os.path.join(build, "extracted" if cell in DRAWN else "xschem", f"{cell}.spice")
+
+
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
 

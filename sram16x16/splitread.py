@@ -6,7 +6,7 @@ import sys
 import time
 import tomllib
 
-from sram16x16.spicesession import Session, SimulationError, write_spiceinit
+from sram16x16.spicesession import Session, SimulationError, leaf_netlist, write_spiceinit
 from sram16x16.trim import COLUMNS, TrimError, find_codes, rails, trim_word
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -50,7 +50,7 @@ def deck(corner, kit, build, clear):
         f".temp {corner['temp']}",
         f".param vdd={corner['vdd']}",
         f".include {os.environ['PDK_ROOT']}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
-        *[f".include {build}/xschem/{leaf}.spice" for leaf in LEAVES],
+        *[f".include {leaf_netlist(build, leaf)}" for leaf in LEAVES],
         f".include {build}/spice/sram16x16.sp",
         "vdd SUPPLY 0 {vdd}",
         "xdut " + " ".join(pin_list()) + " sram16x16",
@@ -198,7 +198,7 @@ def main(argv=None):
         return 2
     corner = corners[arguments.corner]
     for path in [os.path.join(arguments.build, "spice", "sram16x16.sp")] + [
-            os.path.join(arguments.build, "xschem", f"{leaf}.spice") for leaf in LEAVES]:
+            leaf_netlist(arguments.build, leaf) for leaf in LEAVES]:
         if not os.path.exists(path):
             print(f"splitread: missing {path}: run make all", file=sys.stderr)
             return 2
