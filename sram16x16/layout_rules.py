@@ -106,23 +106,53 @@ def wide_space_violations(layout, top, rule):
     return found
 
 
-def check(path):
+def tile(layout, cell, columns, rows, pitch_x, pitch_y):
+    """The cell tiled as the array tiles it: odd columns mirrored in x, odd rows in y"""
+    array = layout.create_cell(f"{cell.name}_array")
+    for column in range(columns):
+        for row in range(rows):
+            mirror_x, mirror_y = column % 2, row % 2
+            rotation = {(0, 0): kdb.DTrans.R0, (1, 0): kdb.DTrans.M90,
+                        (0, 1): kdb.DTrans.M0, (1, 1): kdb.DTrans.R180}[(mirror_x, mirror_y)]
+            shift = kdb.DVector((column + mirror_x) * pitch_x, (row + mirror_y) * pitch_y)
+            array.insert(kdb.DCellInstArray(cell.cell_index(), kdb.DTrans(rotation, shift)))
+    return array
+
+
+def check(path, array=None):
+    """Violations of the cell in path, or of its array when array = (columns, rows, pitch_x, pitch_y)"""
     layout, top = read_top(path)
+    if array:
+        top = tile(layout, top, *array)
     lu_b = lu_b_violations(layout, top)
     wide = {rule: wide_space_violations(layout, top, rule) for rule in WIDE_RULES}
     return top.name, layout.dbu, lu_b, wide
 
 
+def parse_array(text):
+    """COLUMNSxROWS:PITCH_X:PITCH_Y, pitches in um"""
+    try:
+        size, pitch_x, pitch_y = text.split(":")
+        columns, rows = (int(value) for value in size.lower().split("x"))
+        pitch_x, pitch_y = float(pitch_x), float(pitch_y)
+    except ValueError:
+        raise LayoutError(f"array {text!r} is not COLUMNSxROWS:PITCH_X:PITCH_Y") from None
+    if columns < 1 or rows < 1 or pitch_x <= 0 or pitch_y <= 0:
+        raise LayoutError(f"array {text!r} has no cells or no pitch")
+    return columns, rows, pitch_x, pitch_y
+
+
 def main(argv):
     if not argv:
-        print("usage: python3 -m sram16x16.layout_rules CELL.gds ...", file=sys.stderr)
+        print("usage: python3 -m sram16x16.layout_rules CELL.gds[@COLUMNSxROWS:PITCH_X:PITCH_Y] ...", file=sys.stderr)
         return 2
 
     total_lu_b = 0
     total_wide = 0
-    for path in argv:
+    for item in argv:
+        path, _, array = item.partition("@")
         try:
-            name, dbu, lu_b, wide = check(path)
+            name, dbu, lu_b, wide = check(path, parse_array(array) if array else None)
         except LayoutError as error:
             print(f"error: {error}", file=sys.stderr)
             return 2

@@ -182,3 +182,40 @@ def test_garbled_gds_fails(tmp_path, capsys):
 
 def test_no_arguments_fail():
     assert layout_rules.main([]) == 2
+
+
+# Arrays
+
+def rail_cell(path):
+    """A 2 x 1 um cell with a 0.3 um Metal2 rail on its bottom edge and a line 0.2 um above it"""
+    metal2 = layout_rules.METALS["Metal2"]
+    return write_gds(path, [(metal2, (0, 0, 2, 0.3)), (metal2, (0, 0.5, 2, 0.7))])
+
+
+def test_array_tiles_with_mirrors(tmp_path):
+    print("4 x 3 array at 2 x 1 um pitch: the top row is not mirrored, so its line ends at 2.7 um")
+    layout, top = layout_rules.read_top(rail_cell(tmp_path / "cell.gds"))
+    array = layout_rules.tile(layout, top, 4, 3, 2.0, 1.0)
+    box = array.dbbox()
+    assert (box.left, box.bottom, box.right, box.top) == pytest.approx((0, 0, 8, 2.7))
+    assert len(list(array.each_inst())) == 12
+
+
+def test_rails_that_merge_in_the_array_are_judged(tmp_path):
+    print("0.3 um rails merge into 0.6 um lines across mirrored rows, 0.2 um from their neighbours")
+    path = rail_cell(tmp_path / "cell.gds")
+    name, dbu, lu_b, wide = layout_rules.check(path)
+    assert sum(len(pairs) for pairs in wide.values()) == 0
+    name, dbu, lu_b, wide = layout_rules.check(path, (2, 4, 2.0, 1.0))
+    found = [pair for rule, pairs in wide.items() if rule.layer == "Metal2" for pair in pairs]
+    assert found
+    assert all(pair.distance() * dbu == pytest.approx(0.2) for pair in found)
+
+
+def test_array_argument(tmp_path, capsys):
+    path = rail_cell(tmp_path / "cell.gds")
+    assert layout_rules.main([f"{path}@2x4:2:1"]) == 0
+    out = capsys.readouterr().out
+    assert "case_array_wide_metal_violations" in out
+    assert layout_rules.main([f"{path}@2x:2:1"]) == 2
+    assert layout_rules.main([f"{path}@0x4:2:1"]) == 2
