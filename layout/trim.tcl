@@ -135,15 +135,20 @@ proc tie {kind x1 x2 y} {
     rect m1 [expr {$x1 + 0.02}] [expr {$y + 0.07}] [expr {$x2 - 0.02}] [expr {$y + 0.23}]
 }
 
-# Set the column and its tracks
+# Set the sizes, the column and its tracks
+set unit 0.7
+set fixed 8
+set switch 1.0
 set x 1.7
 set linkx [expr {$x + 0.9}]
 set saen [expr {$x - 0.62}]
 set vdd [expr {$x - 1.03}]
 set sae [expr {$x - 1.44}]
 set edge [expr {$x - 1.64}]
+
+# Keep 0.3 um between a kick track and its shields, because the wiring of the kick lines is charged every read
 for {set i 0} {$i < 9} {incr i} {
-    set right($i) [expr {$x + 1.6 + 0.41 * $i}]
+    set right($i) [expr {$x + 1.6 + 0.5 * $i}]
 }
 set kick $right(1)
 set k(0) $right(1)
@@ -154,9 +159,10 @@ set width [expr {$right(8) + 0.2}]
 
 # Draw a strip of unit legs, each leg's fingers joined by a poly spine on the right
 proc strip {x y legs} {
+    global unit
     set segs {c}
     foreach leg $legs {
-        lappend segs [list g 0.13 0.5] c
+        lappend segs [list g 0.13 $unit] c
     }
     set result [stack n $x $y $segs none]
     set gates [lindex $result 0]
@@ -164,7 +170,7 @@ proc strip {x y legs} {
 
     # Join the contacts on the left
     foreach centre $contacts {
-        rect m1 [expr {$x - 0.30}] [expr {$centre - 0.13}] [expr {$x + 0.43}] [expr {$centre + 0.13}]
+        rect m1 [expr {$x - 0.30}] [expr {$centre - 0.13}] [expr {$x + $unit - 0.07}] [expr {$centre + 0.13}]
     }
 
     # Contact each run of fingers once
@@ -175,9 +181,9 @@ proc strip {x y legs} {
             set bottom [expr {[lindex $gates $first] - 0.065}]
             set top [expr {[lindex $gates [expr {$i - 1}]] + 0.065}]
             set centre [lindex $gates [expr {($first + $i - 1) / 2}]]
-            rect poly [expr {$x + 0.57}] [expr {min($bottom, $centre - 0.15)}] [expr {$x + 0.87}] [expr {max($top, $centre + 0.15)}]
-            rect pc [expr {$x + 0.64}] [expr {$centre - 0.08}] [expr {$x + 0.80}] [expr {$centre + 0.08}]
-            rect m1 [expr {$x + 0.64}] [expr {$centre - 0.13}] [expr {$x + 0.80}] [expr {$centre + 0.13}]
+            rect poly [expr {$x + $unit + 0.07}] [expr {min($bottom, $centre - 0.15)}] [expr {$x + $unit + 0.37}] [expr {max($top, $centre + 0.15)}]
+            rect pc [expr {$x + $unit + 0.14}] [expr {$centre - 0.08}] [expr {$x + $unit + 0.30}] [expr {$centre + 0.08}]
+            rect m1 [expr {$x + $unit + 0.14}] [expr {$centre - 0.13}] [expr {$x + $unit + 0.30}] [expr {$centre + 0.13}]
             lappend pads [list [lindex $legs $first] $centre]
             set first $i
         }
@@ -187,10 +193,11 @@ proc strip {x y legs} {
 
 # Draw a dummy unit, every terminal on VSS through one metal1 plate
 proc dummy {x y vss} {
-    set result [stack n $x $y {c {g 0.13 0.5} c} right]
+    global unit
+    set result [stack n $x $y [list c [list g 0.13 $unit] c] right]
     set contacts [lindex $result 1]
-    rect m1 [expr {$x + 0.07}] [expr {[lindex $contacts 0] - 0.13}] [expr {$x + 0.80}] [expr {[lindex $contacts 1] + 0.13}]
-    hop [expr {$x + 0.80}] $vss [lindex $result 0]
+    rect m1 [expr {$x + 0.07}] [expr {[lindex $contacts 0] - 0.13}] [expr {$x + $unit + 0.30}] [expr {[lindex $contacts 1] + 0.13}]
+    hop [expr {$x + $unit + 0.30}] $vss [lindex $result 0]
     return [lindex $result 2]
 }
 
@@ -215,77 +222,82 @@ for {set i 0} {$i < 9} {incr i 2} {lappend grounds $right($i)}
 # Tie the bottom
 set bottom_tie [ground $x 0.0 $width $grounds]
 
+# Fill the first n-well with the TA precharge
+set y 0.8
+set well_bottom $y
+set y [expr {$y + 0.31}]
+set vdd_low [supply $x $y $vdd]
+set y [expr {$y + 0.30 + 0.4}]
+set result [stack p $x $y {c {g 2.0 0.15} c} left]
+hop [expr {$x - 0.30}] $sae [lindex $result 0 0]
+hop [expr {$x + 0.07}] $vdd [lindex $result 1 0]
+rect m1 [expr {$x - 0.30}] [expr {[lindex $result 1 1] - 0.13}] [expr {$x + 0.07}] [expr {[lindex $result 1 1] + 0.13}]
+set ta_low [expr {[lindex $result 1 1] - 0.13}]
+set sae_low [lindex $result 0 0]
+set y [expr {[lindex $result 2] + 0.31}]
+rect nwell [expr {$x - 0.5}] $well_bottom [expr {$x + 1.4}] $y
+set y [expr {$y + 0.31}]
+
 # Draw the TA load, its gates on the TA spine
-set y 0.7
 set result [stack n $x $y {c {g 0.5 0.9} c {g 0.5 0.9} c} left]
 foreach centre [lindex $result 1] {hop [expr {$x + 0.83}] $right(0) $centre}
-set ta_low [expr {[lindex $result 0 0] - 0.13}]
 set y [expr {[lindex $result 2] + 0.5}]
 
 # Draw the TA strip, balance fingers first and the fixed kick next to the switches
 set y [expr {[dummy $x $y $right(0)] + 0.21}]
-set result [strip $x $y {VSS VSS VSS VSS VSS VSS VSS VSS KICK KICK KICK KICK KICK KICK KICK}]
+set legs {}
+for {set i 0} {$i < 15} {incr i} {lappend legs [expr {$i < 15 - $fixed ? "VSS" : "KICK"}]}
+set result [strip $x $y $legs]
 foreach pad [lindex $result 0] {
     if {[lindex $pad 0] eq "KICK"} {
-        hop [expr {$x + 0.80}] $kick [lindex $pad 1]
+        hop [expr {$x + $unit + 0.30}] $kick [lindex $pad 1]
         set kick_low [lindex $pad 1]
     } else {
-        hop [expr {$x + 0.80}] $right(0) [lindex $pad 1]
+        hop [expr {$x + $unit + 0.30}] $right(0) [lindex $pad 1]
     }
 }
-set y [expr {[dummy $x [expr {[lindex $result 2] + 0.21}] $right(0)] + 0.31}]
+set y [expr {[dummy $x [expr {[lindex $result 2] + 0.21}] $right(0)] + 0.5}]
+set ta_high [lindex [lindex $result 1] end]
+rect m1 [expr {$x - 0.30}] $ta_low [expr {$x - 0.14}] [expr {$ta_high + 0.13}]
 
-# Fill the first n-well: TA precharge and the PMOS of the SAE inverters
-set well_bottom $y
-set y [expr {$y + 0.31}]
-set result [stack p $x $y {c {g 2.0 0.15} c} left]
-hop [expr {$x - 0.30}] $sae [lindex $result 0 0]
-hop [expr {$x + 0.07}] $vdd [lindex $result 1 1]
-set ta_high [expr {[lindex $result 1 0] + 0.13}]
-rect m1 [expr {$x - 0.30}] $ta_low [expr {$x - 0.14}] $ta_high
-rect m1 [expr {$x - 0.30}] [expr {[lindex $result 1 0] - 0.13}] [expr {$x + 0.07}] [expr {[lindex $result 1 0] + 0.13}]
-set sae_low [lindex $result 0 0]
-set vdd_low [lindex $result 1 1]
-set y [expr {[lindex $result 2] + 0.5}]
-
-set result [stack p $x $y {c {g 0.13 1.0} c {g 0.13 0.6} c} left]
+# Draw the NMOS of the SAE inverters
+set result [stack n $x $y {c {g 0.13 1.0} c {g 0.13 0.6} c} left]
 set gates [lindex $result 0]
 set contacts [lindex $result 1]
 hop [expr {$x - 0.30}] $saen [lindex $gates 0]
 hop [expr {$x - 0.30}] $sae [lindex $gates 1]
 hop [expr {$x + 0.93}] $kick [lindex $contacts 0]
-link [expr {$x + 0.93}] $linkx $vdd [lindex $contacts 1]
+hop [expr {$x + 0.93}] $right(0) [lindex $contacts 1]
 link [expr {$x + 0.53}] $linkx $saen [lindex $contacts 2]
 set saen_low [lindex $gates 0]
-set y [expr {[lindex $result 2] + 0.4}]
-
-supply $x $y $vdd
-set y [expr {$y + 0.30 + 0.31}]
-rect nwell [expr {$x - 0.5}] $well_bottom [expr {$x + 1.4}] $y
-
-# Draw the NMOS of the SAE inverters
-set y [expr {$y + 0.31}]
-set result [stack n $x $y {c {g 0.13 0.5} c {g 0.13 0.3} c} left]
-set gates [lindex $result 0]
-set contacts [lindex $result 1]
-hop [expr {$x - 0.30}] $saen [lindex $gates 0]
-hop [expr {$x - 0.30}] $sae [lindex $gates 1]
-hop [expr {$x + 0.43}] $kick [lindex $contacts 0]
-hop [expr {$x + 0.43}] $right(0) [lindex $contacts 1]
-link [expr {$x + 0.23}] $linkx $saen [lindex $contacts 2]
 set y [expr {[lindex $result 2] + 0.31}]
 
-# Fill the second n-well with the leg switches, two to a stack around a KICK contact
+# Fill the second n-well with the PMOS of the SAE inverters and the leg switches
 set well_bottom $y
 set y [expr {$y + 0.31}]
+supply $x $y $vdd
+set y [expr {$y + 0.30 + 0.4}]
+set result [stack p $x $y {c {g 0.13 1.0} c {g 0.13 1.0} c {g 0.13 1.0} c} left]
+set gates [lindex $result 0]
+set contacts [lindex $result 1]
+hop [expr {$x - 0.30}] $sae [lindex $gates 0]
+hop [expr {$x - 0.30}] $saen [lindex $gates 1]
+hop [expr {$x - 0.30}] $saen [lindex $gates 2]
+link [expr {$x + 0.93}] $linkx $saen [lindex $contacts 0]
+link [expr {$x + 0.93}] $linkx $vdd [lindex $contacts 1]
+hop [expr {$x + 0.93}] $kick [lindex $contacts 2]
+link [expr {$x + 0.93}] $linkx $vdd [lindex $contacts 3]
+set y [expr {[lindex $result 2] + 0.4}]
+
 set pins {}
 foreach {low high} {3 2 1 0} {
-    set result [stack p $x $y {c {g 0.13 0.6} c {g 0.13 0.6} c} left]
+    set result [stack p $x $y [list c [list g 0.13 $switch] c [list g 0.13 $switch] c] left]
     set gates [lindex $result 0]
     set contacts [lindex $result 1]
-    hop [expr {$x + 0.53}] $k($low) [lindex $contacts 0]
-    hop [expr {$x + 0.53}] $kick [lindex $contacts 1]
-    hop [expr {$x + 0.53}] $k($high) [lindex $contacts 2]
+    set reach [expr {$x + $switch - 0.07}]
+    hop $reach $k($low) [lindex $contacts 0]
+    hop $reach $kick [lindex $contacts 1]
+    hop $reach $k($high) [lindex $contacts 2]
     set switch_low($low) [lindex $contacts 0]
     set switch_low($high) [lindex $contacts 2]
     rect m1 $edge [expr {[lindex $gates 0] - 0.08}] [expr {$x - 0.14}] [expr {[lindex $gates 0] + 0.08}]
@@ -294,8 +306,7 @@ foreach {low high} {3 2 1 0} {
     set kick_high [lindex $contacts 1]
     set y [expr {[lindex $result 2] + 0.4}]
 }
-supply $x $y $vdd
-set y [expr {$y + 0.30 + 0.31}]
+set y [expr {$y - 0.4 + 0.31}]
 rect nwell [expr {$x - 0.5}] $well_bottom [expr {$x + 1.4}] $y
 
 # Draw the leg clears
@@ -317,38 +328,37 @@ foreach {low high} {3 2 1 0} {
 ground $x $y $width $grounds
 set y [expr {$y + 0.30 + 0.5}]
 
-# Fill the third n-well with the TB precharge
-set well_bottom $y
-set y [expr {$y + 0.31}]
-supply $x $y $vdd
-set y [expr {$y + 0.30 + 0.4}]
-set result [stack p $x $y {c {g 2.0 0.15} c} left]
-hop [expr {$x - 0.30}] $sae [lindex $result 0 0]
-hop [expr {$x + 0.07}] $vdd [lindex $result 1 0]
-rect m1 [expr {$x - 0.30}] [expr {[lindex $result 1 1] - 0.13}] [expr {$x + 0.07}] [expr {[lindex $result 1 1] + 0.13}]
-set tb_low [expr {[lindex $result 1 1] - 0.13}]
-set sae_high [lindex $result 0 0]
-set vdd_high [lindex $result 1 0]
-set y [expr {[lindex $result 2] + 0.31}]
-rect nwell [expr {$x - 0.5}] $well_bottom [expr {$x + 1.4}] $y
-set y [expr {$y + 0.31}]
-
 # Draw the TB strip, legs in binary order with the smallest next to the switches
 set y [expr {[dummy $x $y $right(0)] + 0.21}]
 set result [strip $x $y {K0 K1 K1 K2 K2 K2 K2 K3 K3 K3 K3 K3 K3 K3 K3}]
 foreach pad [lindex $result 0] {
     set leg [string index [lindex $pad 0] 1]
-    hop [expr {$x + 0.80}] $k($leg) [lindex $pad 1]
+    hop [expr {$x + $unit + 0.30}] $k($leg) [lindex $pad 1]
     set leg_pad($leg) [lindex $pad 1]
 }
+set tb_low [expr {[lindex [lindex $result 1] 0] - 0.13}]
 set y [expr {[dummy $x [expr {[lindex $result 2] + 0.21}] $right(0)] + 0.5}]
 
 # Draw the TB load, its gates on the TB spine
 set result [stack n $x $y {c {g 0.5 0.9} c {g 0.5 0.9} c} left]
 foreach centre [lindex $result 1] {hop [expr {$x + 0.83}] $right(0) $centre}
-set tb_high [expr {[lindex $result 0 1] + 0.13}]
+set y [expr {[lindex $result 2] + 0.31}]
+
+# Fill the third n-well with the TB precharge
+set well_bottom $y
+set y [expr {$y + 0.31}]
+set result [stack p $x $y {c {g 2.0 0.15} c} left]
+hop [expr {$x - 0.30}] $sae [lindex $result 0 0]
+hop [expr {$x + 0.07}] $vdd [lindex $result 1 1]
+rect m1 [expr {$x - 0.30}] [expr {[lindex $result 1 0] - 0.13}] [expr {$x + 0.07}] [expr {[lindex $result 1 0] + 0.13}]
+set tb_high [expr {[lindex $result 1 0] + 0.13}]
 rect m1 [expr {$x - 0.30}] $tb_low [expr {$x - 0.14}] $tb_high
+set sae_high [lindex $result 0 0]
 set y [expr {[lindex $result 2] + 0.4}]
+set vdd_high [supply $x $y $vdd]
+set y [expr {$y + 0.30 + 0.31}]
+rect nwell [expr {$x - 0.5}] $well_bottom [expr {$x + 1.4}] $y
+set y [expr {$y + 0.5}]
 
 # Tie the top
 set top_tie [ground $x $y $width $grounds]

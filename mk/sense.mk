@@ -1,7 +1,7 @@
 # Sense amplifier trim steps
 
 SENSE_CORNERS = tt ss ff sf fs
-SENSE_CELLS = $(patsubst %,build/xschem/%.spice,sa trim doutlat)
+SENSE_CELLS = build/extracted/sa.spice build/extracted/trim.spice build/xschem/doutlat.spice
 SENSE_CODE = sram16x16/trimsteps.py sram16x16/column.py sram16x16/offset.py sram16x16/spicesession.py
 
 .PHONY: sense-steps sense-test
@@ -12,7 +12,7 @@ build/sense/trim_steps.md: $(patsubst %,build/sense/steps_%.csv,$(SENSE_CORNERS)
 
 build/sense/steps_%.csv: $(SENSE_CELLS) $(SENSE_CODE) signoff/sram16x16.limits.toml
 	@mkdir -p build/sense
-	PYTHONPATH=. $(PYTHON) -m sram16x16.trimsteps sweep $* $@
+	PYTHONPATH=. $(PYTHON) -m sram16x16.trimsteps sweep $* $@ $(SENSE_CELLS)
 
 sense-test:
 	PYTHONPATH=. $(PYTHON) -m pytest -v tests/test_trim.py tests/test_offset.py tests/test_trimsteps.py tests/test_bitload.py

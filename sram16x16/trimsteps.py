@@ -23,7 +23,7 @@ def corner_table():
     return {corner["name"]: corner for corner in limits["corner"]}
 
 
-def sweep(name, output):
+def sweep(name, output, netlists=None):
     corner = corner_table()[name]
     kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice")
     folder = os.path.abspath(os.path.join(os.path.dirname(output), name))
@@ -40,8 +40,10 @@ def sweep(name, output):
         f".temp {corner['temp']}",
         f".param vdd={corner['vdd']}",
     ])
-    netlists = "\n".join(f".include {ROOT}/build/xschem/{cell}.spice" for cell in ("sa", "trim", "doutlat"))
-    tester = ColumnTester(folder, header, netlists, corner["vdd"], environment=environment)
+    if not netlists:
+        netlists = [os.path.join(ROOT, "build", "xschem", f"{cell}.spice") for cell in ("sa", "trim", "doutlat")]
+    includes = "\n".join(f".include {os.path.abspath(path)}" for path in netlists)
+    tester = ColumnTester(folder, header, includes, corner["vdd"], environment=environment)
 
     rows = []
     try:
@@ -91,7 +93,8 @@ def table(paths, output):
     lines = [
         "# Trim step and range",
         "",
-        "Schematic of sa, trim and doutlat, corner models without mismatch, from `make sense-steps`.",
+        "The sa and trim as extracted from their layouts and the doutlat schematic, corner models without mismatch,",
+        "from `make sense-steps`.",
         "The offset is the BL minus BLB split at which Q turns to 1, found to 0.16 mV at each code.",
         "",
         "| corner | VDD (V) | T (C) | LSB (mV) | smallest step (mV) | largest step (mV) "
@@ -120,12 +123,13 @@ def main(argv=None):
     one = commands.add_parser("sweep")
     one.add_argument("corner")
     one.add_argument("output")
+    one.add_argument("netlists", nargs="*", help="cell netlists, the schematics of sa, trim and doutlat if none")
     many = commands.add_parser("table")
     many.add_argument("output")
     many.add_argument("sweeps", nargs="+")
     arguments = parser.parse_args(argv)
     if arguments.command == "sweep":
-        sweep(arguments.corner, arguments.output)
+        sweep(arguments.corner, arguments.output, arguments.netlists)
     else:
         table(arguments.sweeps, arguments.output)
     return 0

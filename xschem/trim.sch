@@ -67,7 +67,7 @@ C {devices/lab_pin.sym} 920 0 2 0 {name=l16 lab=VSS}
 T {fixed load, sets the kick per weight} 860 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MPINV1
 l=0.13u
-w=0.6u
+w=1u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -80,7 +80,7 @@ C {devices/lab_pin.sym} 1220 0 2 0 {name=l20 lab=VDD}
 T {first inversion of SAE} 1160 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MNINV1
 l=0.13u
-w=0.3u
+w=0.6u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -95,7 +95,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 300 200 0 0 {name=MPINV2
 l=0.13u
 w=1u
 ng=1
-m=1
+m=2
 model=sg13_lv_pmos
 spiceprefix=X
 }
@@ -106,7 +106,7 @@ C {devices/lab_pin.sym} 320 200 2 0 {name=l28 lab=VDD}
 T {sharp kick edge, ahead of the sense amplifier tail} 260 245 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=MNINV2
 l=0.13u
-w=0.5u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -119,7 +119,7 @@ C {devices/lab_pin.sym} 620 200 2 0 {name=l32 lab=VSS}
 T {sharp kick edge, ahead of the sense amplifier tail} 560 245 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 200 0 0 {name=MPSEL3
 l=0.13u
-w=0.6u
+w=1u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -145,7 +145,7 @@ C {devices/lab_pin.sym} 1220 200 2 0 {name=l40 lab=VSS}
 T {clears K3 while SAE is low} 1160 245 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MPSEL2
 l=0.13u
-w=0.6u
+w=1u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -171,7 +171,7 @@ C {devices/lab_pin.sym} 320 400 2 0 {name=l48 lab=VSS}
 T {clears K2 while SAE is low} 260 445 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 400 0 0 {name=MPSEL1
 l=0.13u
-w=0.6u
+w=1u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -197,7 +197,7 @@ C {devices/lab_pin.sym} 920 400 2 0 {name=l56 lab=VSS}
 T {clears K1 while SAE is low} 860 445 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 400 0 0 {name=MPSEL0
 l=0.13u
-w=0.6u
+w=1u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -223,7 +223,7 @@ C {devices/lab_pin.sym} 20 600 2 0 {name=l64 lab=VSS}
 T {clears K0 while SAE is low} -40 645 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 600 0 0 {name=MNCAP3
 l=0.13u
-w=0.5u
+w=0.7u
 ng=1
 m=8
 model=sg13_lv_nmos
@@ -236,7 +236,7 @@ C {devices/lab_pin.sym} 320 600 2 0 {name=l68 lab=VSS}
 T {off device, overlap coupling only, 8 units} 260 645 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=MNCAP2
 l=0.13u
-w=0.5u
+w=0.7u
 ng=1
 m=4
 model=sg13_lv_nmos
@@ -249,7 +249,7 @@ C {devices/lab_pin.sym} 620 600 2 0 {name=l72 lab=VSS}
 T {off device, overlap coupling only, 4 units} 560 645 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 600 0 0 {name=MNCAP1
 l=0.13u
-w=0.5u
+w=0.7u
 ng=1
 m=2
 model=sg13_lv_nmos
@@ -262,7 +262,7 @@ C {devices/lab_pin.sym} 920 600 2 0 {name=l76 lab=VSS}
 T {off device, overlap coupling only, 2 units} 860 645 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=MNCAP0
 l=0.13u
-w=0.5u
+w=0.7u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -275,9 +275,9 @@ C {devices/lab_pin.sym} 1220 600 2 0 {name=l80 lab=VSS}
 T {off device, overlap coupling only, 1 unit} 1160 645 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MNCAPA
 l=0.13u
-w=0.5u
+w=0.7u
 ng=1
-m=7
+m=8
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -285,12 +285,12 @@ C {devices/lab_pin.sym} 20 770 2 0 {name=l81 lab=TA}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l82 lab=KICK}
 C {devices/lab_pin.sym} 20 830 2 0 {name=l83 lab=TA}
 C {devices/lab_pin.sym} 20 800 2 0 {name=l84 lab=VSS}
-T {fixed kick of 7 units, balanced at code 8} -40 845 0 0 0.2 0.2 {}
+T {fixed kick of 8 units, balanced at code 7} -40 845 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 800 0 0 {name=MNBAL
 l=0.13u
-w=0.5u
+w=0.7u
 ng=1
-m=8
+m=7
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -298,7 +298,7 @@ C {devices/lab_pin.sym} 320 770 2 0 {name=l85 lab=TA}
 C {devices/lab_pin.sym} 280 800 0 0 {name=l86 lab=VSS}
 C {devices/lab_pin.sym} 320 830 2 0 {name=l87 lab=TA}
 C {devices/lab_pin.sym} 320 800 2 0 {name=l88 lab=VSS}
-T {8 units, so TA carries 15 units like TB} 260 845 0 0 0.2 0.2 {}
-T {Each leg is m copies of one 0.5/0.13 um unit, as the layout draws them. Written as one device with ng fingers,
+T {7 units, so TA carries 15 units like TB} 260 845 0 0 0.2 0.2 {}
+T {Each leg is m copies of one 0.7/0.13 um unit, as the layout draws them. Written as one device with ng fingers,
 a leg would get up to 30% less coupling per unit from the kit model than separate units do,
 which broke the binary weights at the major carry.} 0 900 0 0 0.2 0.2 {}
