@@ -3,17 +3,7 @@ timing bench of sram16x16: phase generator, one row and one column
 .include $ROOT/spice/column.sp
 .include $ROOT/build/spice/ctrl.sp
 
-* Gate loads of one column or row, from benches/gate_loads.sp at ss, 0.9 V (lo) and ff, 1.32 V (hi),
-* interpolated on the supply
-.param c_sae_lo = 8.20f c_sae_hi = 10.69f
-.param c_pre_lo = 0.74f c_pre_hi = 0.89f
-.param c_eq_lo = 0.18f c_eq_hi = 0.21f
-.param c_wde_lo = 1.90f c_wde_hi = 2.10f
-.param c_dck_lo = 0.93f c_dck_hi = 1.06f
-.param c_wl_lo = 0.39f c_wl_hi = 0.41f
-.param c_wlb_lo = 0.43f c_wlb_hi = 0.54f
-.param c_wlen_lo = 1.05f c_wlen_hi = 0.94f
-.param supply_pos = {(vdd - 0.9) / 0.42}
+.include $ROOT/spice/gate_loads.sp
 
 vdd SUPPLY 0 {vdd}
 vload LOADS 0 {vdd}

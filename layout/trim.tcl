@@ -138,7 +138,8 @@ proc tie {kind x1 x2 y} {
 # Set the sizes, the column and its tracks
 set unit 0.7
 set fixed 8
-set switch 1.0
+# Scale each switch to its leg, because a K3 switch as small as the others lags and reverses the 7 to 8 step
+array set switch {0 0.4 1 0.6 2 1.0 3 2.0}
 set x 1.7
 set linkx [expr {$x + 0.9}]
 set saen [expr {$x - 0.62}]
@@ -291,13 +292,13 @@ set y [expr {[lindex $result 2] + 0.4}]
 
 set pins {}
 foreach {low high} {3 2 1 0} {
-    set result [stack p $x $y [list c [list g 0.13 $switch] c [list g 0.13 $switch] c] left]
+    set result [stack p $x $y [list c [list g 0.13 $switch($low)] c [list g 0.13 $switch($high)] c] left]
     set gates [lindex $result 0]
     set contacts [lindex $result 1]
-    set reach [expr {$x + $switch - 0.07}]
-    hop $reach $k($low) [lindex $contacts 0]
+    set reach [expr {$x + max(0.3, $switch($low), $switch($high)) - 0.07}]
+    hop [expr {$x + max(0.3, $switch($low)) - 0.07}] $k($low) [lindex $contacts 0]
     hop $reach $kick [lindex $contacts 1]
-    hop $reach $k($high) [lindex $contacts 2]
+    hop [expr {$x + max(0.3, $switch($high)) - 0.07}] $k($high) [lindex $contacts 2]
     set switch_low($low) [lindex $contacts 0]
     set switch_low($high) [lindex $contacts 2]
     rect m1 $edge [expr {[lindex $gates 0] - 0.08}] [expr {$x - 0.14}] [expr {[lindex $gates 0] + 0.08}]
@@ -307,7 +308,7 @@ foreach {low high} {3 2 1 0} {
     set y [expr {[lindex $result 2] + 0.4}]
 }
 set y [expr {$y - 0.4 + 0.31}]
-rect nwell [expr {$x - 0.5}] $well_bottom [expr {$x + 1.4}] $y
+rect nwell [expr {$x - 0.5}] $well_bottom [expr {$x + max(1.4, $switch(3) + 0.31)}] $y
 
 # Draw the leg clears
 set y [expr {$y + 0.31}]

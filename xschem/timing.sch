@@ -551,7 +551,7 @@ C {devices/lab_pin.sym} 20 2000 2 0 {name=l164 lab=VDD}
 T {ends SAE once precharge is on} -40 2045 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 2000 0 0 {name=MPSA2
 l=0.13u
-w=0.3u
+w=0.6u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -564,7 +564,7 @@ C {devices/lab_pin.sym} 320 2000 2 0 {name=l168 lab=VDD}
 T {ends SAE once precharge is on, except in a split read} 260 2045 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 2000 0 0 {name=MNSA1
 l=0.13u
-w=0.45u
+w=0.9u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -574,10 +574,10 @@ C {devices/lab_pin.sym} 620 1970 2 0 {name=l169 lab=SAEB}
 C {devices/lab_pin.sym} 580 2000 0 0 {name=l170 lab=TRG}
 C {devices/lab_pin.sym} 620 2030 2 0 {name=l171 lab=NSA}
 C {devices/lab_pin.sym} 620 2000 2 0 {name=l172 lab=VSS}
-T {two-high stack} 560 2045 0 0 0.2 0.2 {}
+T {two-high stack, drives the SAE driver's gates} 560 2045 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 2000 0 0 {name=MNSA2
 l=0.13u
-w=0.45u
+w=0.9u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -587,10 +587,10 @@ C {devices/lab_pin.sym} 920 1970 2 0 {name=l173 lab=NSA}
 C {devices/lab_pin.sym} 880 2000 0 0 {name=l174 lab=PRE_N}
 C {devices/lab_pin.sym} 920 2030 2 0 {name=l175 lab=VSS}
 C {devices/lab_pin.sym} 920 2000 2 0 {name=l176 lab=VSS}
-T {two-high stack} 860 2045 0 0 0.2 0.2 {}
+T {two-high stack, drives the SAE driver's gates} 860 2045 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2200 0 0 {name=MPSD
 l=0.13u
-w=4u
+w=6u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -600,10 +600,10 @@ C {devices/lab_pin.sym} 20 2170 2 0 {name=l177 lab=VDD}
 C {devices/lab_pin.sym} -20 2200 0 0 {name=l178 lab=SAEB}
 C {devices/lab_pin.sym} 20 2230 2 0 {name=l179 lab=SAE}
 C {devices/lab_pin.sym} 20 2200 2 0 {name=l180 lab=VDD}
-T {16 sense amplifiers and wire, 30 to 190 fF} -40 2245 0 0 0.2 0.2 {}
+T {16 drawn sense columns and wire, about 390 fF} -40 2245 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 2200 0 0 {name=MNSD
 l=0.13u
-w=2u
+w=3u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -613,7 +613,7 @@ C {devices/lab_pin.sym} 320 2170 2 0 {name=l181 lab=SAE}
 C {devices/lab_pin.sym} 280 2200 0 0 {name=l182 lab=SAEB}
 C {devices/lab_pin.sym} 320 2230 2 0 {name=l183 lab=VSS}
 C {devices/lab_pin.sym} 320 2200 2 0 {name=l184 lab=VSS}
-T {16 sense amplifiers and wire, 30 to 190 fF} 260 2245 0 0 0.2 0.2 {}
+T {16 drawn sense columns and wire, about 390 fF} 260 2245 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 2200 0 0 {name=MNP1
 l=0.13u
 w=0.3u
@@ -680,8 +680,8 @@ C {devices/lab_pin.sym} 620 2430 2 0 {name=l203 lab=PP1}
 C {devices/lab_pin.sym} 620 2400 2 0 {name=l204 lab=VDD}
 T {two-high stack} 560 2445 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 2400 0 0 {name=MPP2
-l=0.13u
-w=0.3u
+l=0.75u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -691,7 +691,7 @@ C {devices/lab_pin.sym} 920 2370 2 0 {name=l205 lab=PP1}
 C {devices/lab_pin.sym} 880 2400 0 0 {name=l206 lab=CKD}
 C {devices/lab_pin.sym} 920 2430 2 0 {name=l207 lab=PA}
 C {devices/lab_pin.sym} 920 2400 2 0 {name=l208 lab=VDD}
-T {two-high stack, turns precharge on} 860 2445 0 0 0.2 0.2 {}
+T {weak, holds precharge off until the drawn amplifier has decided} 860 2445 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2600 0 0 {name=MPP3
 l=0.13u
 w=0.15u
@@ -928,7 +928,7 @@ C {devices/lab_pin.sym} 320 3400 2 0 {name=l280 lab=VSS}
 T {16 latch clocks and wire, about 30 fF} 260 3445 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 3600 0 0 {name=MPSA3
 l=0.13u
-w=0.3u
+w=0.6u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -954,7 +954,7 @@ C {devices/lab_pin.sym} 920 3600 2 0 {name=l907 lab=VSS}
 T {lets SAE fire with PRE_N low} 860 3645 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 3800 0 0 {name=MPSA4
 l=0.13u
-w=0.15u
+w=0.6u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -964,7 +964,7 @@ C {devices/lab_pin.sym} 320 3770 2 0 {name=l908 lab=VDD}
 C {devices/lab_pin.sym} 280 3800 0 0 {name=l909 lab=CKD}
 C {devices/lab_pin.sym} 320 3830 2 0 {name=l910 lab=PSA}
 C {devices/lab_pin.sym} 320 3800 2 0 {name=l911 lab=VDD}
-T {minimum, to keep the decode chain's load} 260 3845 0 0 0.2 0.2 {}
+T {drives the SAE driver's gates, ends SAE} 260 3845 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 3800 0 0 {name=MNSA4
 l=0.13u
 w=0.15u

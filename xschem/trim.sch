@@ -119,7 +119,7 @@ C {devices/lab_pin.sym} 620 200 2 0 {name=l32 lab=VSS}
 T {sharp kick edge, ahead of the sense amplifier tail} 560 245 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 200 0 0 {name=MPSEL3
 l=0.13u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -171,7 +171,7 @@ C {devices/lab_pin.sym} 320 400 2 0 {name=l48 lab=VSS}
 T {clears K2 while SAE is low} 260 445 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 400 0 0 {name=MPSEL1
 l=0.13u
-w=1u
+w=0.6u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -197,7 +197,7 @@ C {devices/lab_pin.sym} 920 400 2 0 {name=l56 lab=VSS}
 T {clears K1 while SAE is low} 860 445 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 400 0 0 {name=MPSEL0
 l=0.13u
-w=1u
+w=0.4u
 ng=1
 m=1
 model=sg13_lv_pmos

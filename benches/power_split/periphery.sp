@@ -3,17 +3,7 @@ power split: ctrl, timing with 16 column peripheries, row decoder
 .include $ROOT/spice/rowdec.sp
 .include $ROOT/build/spice/ctrl.sp
 
-* Gate loads of one column or row (benches/gate_loads.sp), interpolated on the supply
-.param c_sae_lo = 8.20f c_sae_hi = 10.69f
-.param c_pre_lo = 0.74f c_pre_hi = 0.89f
-.param c_eq_lo = 0.18f c_eq_hi = 0.21f
-.param c_wde_lo = 1.90f c_wde_hi = 2.10f
-.param c_dck_lo = 0.93f c_dck_hi = 1.06f
-.param c_wl_lo = 0.39f c_wl_hi = 0.41f
-.param c_wlb_lo = 0.43f c_wlb_hi = 0.54f
-.param supply_pos = {(vdd - 0.9) / 0.42}
-.param c_wl_cell = {c_wl_lo + (c_wl_hi - c_wl_lo) * supply_pos}
-.param c_wlb_cell = {c_wlb_lo + (c_wlb_hi - c_wlb_lo) * supply_pos}
+.include $ROOT/spice/gate_loads.sp
 
 vdd SUPPLY 0 {vdd}
 vload LOADS 0 {vdd}

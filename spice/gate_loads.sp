@@ -1,0 +1,17 @@
+* Measured loads of one column or row
+* From benches/gate_loads.sp at ss, 0.9 V (lo) and ff, 1.32 V (hi), with bitcell, sa and trim as
+* extracted (signoff sim signoff/sram16x16.toml gate_loads --corner ss,ff), interpolated on the supply.
+* A word line's load of one cell includes that cell's stretch of the word line; c_bl is one unselected
+* cell on a bitline, with its stretch of the bitline.
+.param c_sae_lo = 22.08f c_sae_hi = 24.37f
+.param c_pre_lo = 0.74f c_pre_hi = 0.89f
+.param c_eq_lo = 0.18f c_eq_hi = 0.21f
+.param c_wde_lo = 1.90f c_wde_hi = 2.10f
+.param c_dck_lo = 0.93f c_dck_hi = 1.06f
+.param c_wl_lo = 1.64f c_wl_hi = 1.66f
+.param c_wlb_lo = 1.65f c_wlb_hi = 1.73f
+.param c_wlen_lo = 1.05f c_wlen_hi = 0.94f
+.param c_bl_lo = 0.81f c_bl_hi = 0.77f
+.param supply_pos = {(vdd - 0.9) / 0.42}
+.param c_wl_cell = {c_wl_lo + (c_wl_hi - c_wl_lo) * supply_pos}
+.param c_wlb_cell = {c_wlb_lo + (c_wlb_hi - c_wlb_lo) * supply_pos}
