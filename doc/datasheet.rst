@@ -4,7 +4,8 @@ sram16x16 datasheet
 sram16x16 is a 16-word by 16-bit synchronous single-port SRAM hard macro for IHP SG13G2, built from sg13_lv
 devices only. It is designed to write and read correctly from 0.9 to 1.32 V and from 0 to 85 C at the typical,
 slow, fast and both skewed process corners. The figures below say which of these have been simulated, and on
-what: so far every figure comes from the schematic with estimated wire loads; nothing is drawn yet.
+what. The bit cell, the sense amplifier and the trim are drawn and extracted; the rest of the periphery is
+simulated from its schematic with estimated wire loads.
 
 The bit cell is the 8T transmission-gate cell. Each side of the cross-coupled pair has an NMOS access device
 on WL and a PMOS access device on WLB in parallel, so a write pulls both storage nodes at once. The price is
@@ -159,14 +160,63 @@ Operating conditions
 
 The array and cell rows are also run at 0.9 V at every corner, and March X at 0.9 and 1.32 V at every corner.
 
+Layout
+------
+
+Three cells are drawn in Magic, each by a short script in ``layout/`` that ``make layout`` runs, and each
+passes the kit's KLayout DRC deck and an LVS match against its schematic in its own sign-off configuration
+(``signoff/bitcell.toml``, ``signoff/sa.toml``, ``signoff/trim.toml``). The whole-macro benches simulate
+the three as signoff extracts them (capacitance only), inside the schematic of the rest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size (um)
+     - Devices extracted
+     - Drawing
+   * - bitcell
+     - 3.01 x 2.77
+     - 8
+     - Both halves mirrored about the centre, all gates vertical. BL and BLB on Metal1 at the cell's sides,
+       WL, WLB and the supplies on Metal2. Columns mirror in x and rows in y; each cell ties its substrate
+       and well.
+   * - sa
+     - 3.84 x 64.42
+     - 54 (12 shorted dummies)
+     - Input pair, PMOS latch and reset pair in common-centroid rows (AABBBBAA) with dummies at both ends;
+       the other pairs mirrored about their shared source. DA/DB and OUT/OUTB on mirrored tracks.
+   * - trim
+     - 7.50 x 49.24
+     - 53 (4 shorted dummies)
+     - Two strips of 15 unit devices (0.7/0.13 um) in one orientation with a dummy at each end, the kick
+       lines on Metal2 between grounded shields, each leg's switch sized to its leg.
+
+The cells are not yet pitch-matched: the sense amplifier is 0.83 um and the trim 4.49 um wider than a
+column. The project's own measure of LU.b and the wide-metal spaces (``sram16x16/layout_rules.py``) finds no
+violation in the bit cell tiled as the 16 x 16 array, in sa or in trim (rows ``layout_lu_b`` and
+``layout_wide_metal``).
+
+.. figure:: img/layout_bitcell.png
+
+   The bit cell (``make layout-png``).
+
+.. figure:: img/layout_sa.png
+
+   The sense amplifier, turned on its side: the bitline inputs are at the left (``make layout-png``).
+
+.. figure:: img/layout_trim.png
+
+   The trim, turned on its side (``make layout-png``).
+
 Figures
 -------
 
-Every figure below comes from the schematic, with the kit's corner models and the estimated wire loads of
-``spice/wireload.sp``, and names the run that made it. No figure comes from an extracted layout yet. Devices
-leave ``as``, ``ad``, ``ps`` and ``pd`` at zero, which the kit's sg13_lv subcircuits read as a request to
-compute them from W and the finger count (for one finger, as = ad = W x 0.34 um and ps = pd = 2 (W + 0.34 um),
-``sg13g2_moslv_mod.lib``).
+Each figure below names the run that made it and what it was run on. Drawn cells are extracted by signoff
+from their layouts; the rest is schematic, with the kit's corner models and the estimated wire loads of
+``spice/wireload.sp``. Schematic devices leave ``as``, ``ad``, ``ps`` and ``pd`` at zero, which the kit's
+sg13_lv subcircuits read as a request to compute them from W and the finger count (for one finger,
+as = ad = W x 0.34 um and ps = pd = 2 (W + 0.34 um), ``sg13g2_moslv_mod.lib``).
 
 .. list-table::
    :header-rows: 1
@@ -192,14 +242,14 @@ compute them from W and the finger count (for one finger, as = ad = W x 0.34 um 
      - 0.32 mV (ff, 0.9 V) worst
      - 10 mV
      - ``make readwrite-corners``
-   * - Read SNM, 0.9 V
+   * - Read SNM, 0.9 V (extracted bit cell)
      - 156.7 mV (ff) worst
      - at least 70 mV
-     - ``make margins``
-   * - Write trip, 0.9 V
+     - ``signoff run signoff/bitcell.toml``
+   * - Write trip, 0.9 V (extracted bit cell)
      - 528.3 mV (ff) worst
      - at least 120 mV
-     - ``make margins``
+     - ``signoff run signoff/bitcell.toml``
    * - N-curve mu/sigma, 0.9 V, 50 samples
      - read 9.90, write 7.48 (ss)
      - at least 5
@@ -216,12 +266,12 @@ compute them from W and the finger count (for one finger, as = ad = W x 0.34 um 
      - at most 2.55 mV, 40 samples at each corner; at most 2.52 mV, 4 samples at each of eight crossings
      - 4 mV
      - CI (``make test``); ``make periphery-crossings``
-   * - Trim LSB
-     - 4.33 (sf, fs) to 5.17 mV (tt)
+   * - Trim LSB (extracted sa and trim)
+     - 4.17 (sf) to 5.58 mV (ss)
      - at most 7 mV
      - ``make sense-steps``
-   * - Trim range
-     - -30.2 to +30.2 mV at least
+   * - Trim range (extracted sa and trim)
+     - -28.8 to +33.7 mV at least (sf)
      - +/-27 mV
      - ``make sense-steps``
    * - Decode delay (CLK rise to WLEN)
@@ -246,5 +296,5 @@ compute them from W and the finger count (for one finger, as = ad = W x 0.34 um 
 
 .. figure:: img/trim_steps.png
 
-   Offset of the sense amplifier against its trim code at every corner, without mismatch (schematic,
-   ``make sense-steps``).
+   Offset of the sense amplifier against its trim code at every corner, without mismatch (extracted sa and
+   trim, schematic output latch, ``make sense-steps``).

@@ -170,7 +170,8 @@ waveforms, and parts of it were run again apart from the project. Its findings a
        not the amplifier's decision.
      - costs margin at a crossing
      - ``benches/gate_loads.sp`` measures the gate load of every net that timing drives. The timing bench
-       holds ctrl, one row and one column with its 16 cells, and loads the other nets from those figures.
+       holds ctrl, one row and one column with its 16 cells, and loads the other nets from those figures,
+       which ``spice/gate_loads.sp`` now holds as measured on the drawn bitcell, sa and trim.
      - Row ``sense_decision_before_precharge`` (at least 0.3 ns); the timing bench at the crossings
        (``doc/runs.rst``).
    * - S4
@@ -184,8 +185,11 @@ waveforms, and parts of it were run again apart from the project. Its findings a
    * - S5
      - Trim legs of single devices of odd widths, a few tenths of a fF each, with 4.1 um in place of 8 x 0.5.
      - costs the carry budget once drawn
-     - Legs of 1, 2, 4 and 8 identical unit devices in one orientation.
-     - ``make sense-steps``; on the extracted trim once it is drawn (``signoff/pending``, layout_core).
+     - Legs of 1, 2, 4 and 8 identical unit devices (0.7/0.13 um) in one orientation, drawn as two strips of
+       15 units with a dummy at each end, the kick lines between grounded shields, each leg's switch sized to
+       its leg (``layout/trim.tcl``).
+     - ``make sense-steps`` on the extracted sa and trim (``doc/runs.rst``); row ``trim_kick_monotonic`` of
+       ``signoff/trim.toml`` (DRC, LVS and the kick's order when the amplifier's tail turns on).
    * - S6
      - ``.tran 0.1n`` capped every step, so March X took 30 to 34 CPU-minutes and CI 87 minutes.
      - breaks the CI aim

@@ -249,3 +249,39 @@ New sense path out of reach of its budget
    --corner tt --at vdd=1.2``). With them and the new timing block, write path and precharge, the power bench
    gives 75.9 uA with every bit read back right (``signoff sim signoff/sram16x16.toml power --corner tt``). ``supply_current`` stays unmet and listed in ``signoff/pending`` with the best figure
    of 32.32 uA from attempt 2.
+
+Drawn core
+----------
+
+Whole-macro benches ran the schematic leaves
+   With ``layout`` keys on bitcell, sa and trim, readwrite gave exactly the schematic's figures, because a
+   listed parent (sram16x16, which the rows name) is simulated with its children's schematics. The macro's
+   ``netlist`` is now the flat macro with the three drawn cells as signoff extracts them
+   (``scripts/drawn_netlist.py``, ``make macro``), named as signoff names a flat netlist
+   (``xarray_xr0c0_q``). Shorted dummies are left out and identical parallel fingers merged with ``m``, which
+   took the macro from 5,046 to 4,182 devices (schematic 4,022).
+
+Trim legs as fingered devices
+   Legs drawn as one device with ng = 1, 2, 4 and 8 lost coupling per unit as ng grew (0.682 fC a unit at one
+   finger, 0.476 fC at eight, tt, 1.2 V), because the kit's model divides its fringe term by ng. Code 15 reached
+   only -23.7 mV at sf and the carry went backwards by 1.25 to 1.44 LSB. Each leg is now m unit devices, as
+   Magic extracts the drawn fingers.
+
+Trim kick late on the drawn cell
+   The shields beside the drawn kick lines put 4.5 to 11 fF on each K line and 8.7 fF on KICK, and the
+   schematic's 0.6 um switches and 1 um KICK driver charged them after the amplifier had decided: on the
+   extracted trim the codes ran only from -6.2 to -22.3 mV at tt. The unit grew to 0.7 um, the KICK driver to
+   two 1 um fingers and the SAEN inverter to 1.0/0.6 um, and the kick lines were shortened (3.6 to 7.6 fF).
+
+Code 7 to 8 reversed at ss when the tail turns on
+   With one switch size for every leg, the 8-unit leg's line lagged the others, and the kick step from code 7
+   to 8 was -10.48 mV at ss when SAED crossed VDD/2 (row ``trim_kick_monotonic`` of ``signoff/trim.toml``).
+   The switches are now sized to their legs (0.4, 0.6, 1.0 and 2.0 um).
+
+Decision after precharge with the drawn sense columns
+   The drawn sa and trim load SAE with 22.1 to 24.4 fF a column against 8.2 to 10.7 fF on the schematic, most of
+   it the SAE wire along cells 49 to 64 um tall, and the extracted amplifier decides about 1.1 ns later after
+   SAE. The timing bench's ``sense_decision_before_precharge`` fell to -1.06 ns at ss, 0.9 V. The SAE driver
+   grew to 6/3 um, the stage that drives its gates to 0.6 and 0.9 um, and the pull-up that turns precharge on
+   became a weak 0.15/0.75 um device (0.57 ns of margin at worst, SAE ending 8.09 ns after CLK fall at ss,
+   0.9 V against 9 ns). A longer precharge chain gave the same margin but slowed the decode by 0.4 ns at ss.

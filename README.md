@@ -29,8 +29,9 @@ sram16x16 is a 16-word by 16-bit synchronous single-port SRAM hard macro for IHP
 
 ## Results
 
-Every figure comes from the schematic with the kit's corner models and estimated wire loads; nothing is
-drawn or extracted yet. Each names the run that made it; `doc/runs.rst` has the details.
+The bit cell, the sense amplifier and its trim are drawn in Magic and pass DRC and LVS; every simulation
+that holds them takes them as extracted, and the rest of the macro as schematic with estimated wire loads.
+Each figure names the run that made it; `doc/runs.rst` has the details.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
@@ -39,24 +40,26 @@ drawn or extracted yet. Each names the run that made it; `doc/runs.rst` has the 
 | Reset during a write and a read, unaddressed words read back (`reset_during_access`) | 0 errors | 0 at tt, ss and ff | CI (`make test`) |
 | One trim code held over 0.9 to 1.32 V and 0 to 85 C (`trim_fixed_code`, project row) | 4 mV | **5.64 mV (ss), unmet**; 3 of 20 samples above 4 mV (pending) | CI (`make test`) |
 | Write time, CLK rise to both storage nodes past VDD/2 | 4.5 ns | 3.23 ns tt, 0.9 V (`make readwrite`); 4.44 ns at ss, 0.9 V, 85 C (timing bench) | `make readwrite`, `signoff sim signoff/sram16x16.toml timing` |
-| Read SNM (`rsnm`), 0.9 V | at least 70 mV | 156.7 mV (ff) worst | `make margins` |
-| Write trip (`write_trip`), 0.9 V | at least 120 mV | 528.3 mV (ff) worst | `make margins` |
+| Read SNM (`rsnm`), 0.9 V, extracted cell | at least 70 mV | 156.7 mV (ff) worst | `signoff run signoff/bitcell.toml` |
+| Write trip (`write_trip`), 0.9 V, extracted cell | at least 120 mV | 528.3 mV (ff) worst | `signoff run signoff/bitcell.toml` |
 | N-curve mu/sigma, 0.9 V, 50 samples | at least 5 | read 9.90, write 7.48 (ss) worst | `make margins` |
 | N-curve mu/sigma, 0.8 V (stretch) | at least 5 | read 7.25, write 5.43 (ss) worst | `make margins` |
 | Standby current, ff, 1.32 V, 85 C | 1 uA | 0.646 uA | `signoff sim signoff/sram16x16.toml standby` |
 | Supply current, tt, 1.2 V, 20 MHz (`supply_current`) | 30 uA | **75.9 uA, unmet** (pending; best 32.3 uA with a sense path that loses the trimmed offset; `doc/failures.rst`) | `signoff sim signoff/sram16x16.toml power --corner tt` |
 | Sense amplifier offset after trim (`sa_offset_trimmed`), on the tester's path | 4 mV | at most 2.98 mV on 40 samples at each corner (raw offset up to 24.1 mV, split ratio at least 0.92) | CI (`make test`, doc/runs.rst) |
 | Sense amplifier input-referred noise (`.noise` estimate, `benches/sa_noise.sp`) | | 0.12 to 0.17 mV rms (ss and ff, 0.9 and 1.32 V) | `signoff sim signoff/sram16x16.toml sa_noise` |
-| Trim step spread and largest gap between codes | 1.6 times, 8 mV | 1.19 times, 5.94 mV (ss) | `make sense-steps` |
+| Trim step spread and largest gap between codes, extracted sa and trim | 1.6 times, 8 mV | 1.34 times, 7.03 mV (ss) | `make sense-steps` |
+| Drawn cells: DRC errors, LVS | 0, match | 0, match for bitcell (3.01 x 2.77 um), sa (3.84 x 64.42 um) and trim (7.50 x 49.24 um) | `signoff run signoff/bitcell.toml` (and sa, trim) |
+| LU.b and wide-metal spaces, own measure (bit cell as the 16 x 16 array, sa, trim) | 0 | 0, 0 | `signoff sim signoff/sram16x16.toml layout_rules` |
 | Read access time against the Python model | 15% | not built yet (pending) | |
 | Control logic: self-checking bench, unknown bits after reset | 0, 0 | 0, 0 | `signoff sim signoff/sram16x16.toml logic` |
 | ctrl through the flow: route violations, worst slack | 0; at least 0 | 0; setup 15.35 ns, hold 3.93 ns (slow library) | `signoff sim signoff/sram16x16.toml flow` |
 
 ## Quick start
 
-The project needs these tools on PATH: `signoff` (the project's sign-off tool), ngspice, xschem, Yosys, Icarus Verilog and OpenROAD with the flow in `$FLOW_HOME`, and the IHP SG13G2 kit under `$PDK_ROOT`. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which `make test` prints at its end.
+The project needs these tools on PATH: `signoff` (the project's sign-off tool), ngspice, xschem, Magic, Netgen, KLayout, Yosys, Icarus Verilog and OpenROAD with the flow in `$FLOW_HOME`, and the IHP SG13G2 kit under `$PDK_ROOT`. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which `make test` prints at its end.
 
-Write and read back four words (a checkerboard, then its inverse) at 0.9 V, typical corner, on the whole macro as transistors; about 10 minutes. Its last line says PASS or FAIL, and it draws `build/readwrite/readwrite.png` (clock, SAE, word lines, bitlines and Q of bit 0):
+Write and read back four words (a checkerboard, then its inverse) at 0.9 V, typical corner, on the whole macro as transistors, with the drawn cells extracted; about 10 minutes. Its last line says PASS or FAIL, and it draws `build/readwrite/readwrite.png` (clock, SAE, word lines, bitlines and Q of bit 0):
 
 ```
 make readwrite
@@ -81,12 +84,13 @@ Each installs what it needs first (`make setup`: the Python packages of `require
 | Folder | Contents |
 |---|---|
 | `xschem/` | Leaf cells: bitcell, precharge, wdrv, sa, trim, doutlat, predec, rowdrv, timing |
+| `layout/` | Magic scripts of the drawn cells: bitcell, sa, trim (`make layout`, plots by `make layout-png`) |
 | `spice/` | The levels above them: column, the wire-load estimates, and array, rowdec and the top cell, which `scripts/gen_netlists.py` types out |
 | `rtl/` | ctrl in SystemVerilog and a behavioural model of the macro's pins |
 | `benches/` | ngspice benches; readwrite, march, power, standby and reset are typed out by `scripts/gen_benches.py` |
 | `sram16x16/` | Python product code: the production trim procedure, its ngspice tester, the margin measurements |
 | `tests/` | pytest tests, the logic benches, planted faults |
-| `signoff/` | The sign-off configuration, the locked limits and the pending list |
+| `signoff/` | The sign-off configurations (the macro, and one for each drawn cell), the locked limits and the pending list |
 | `doc/` | Datasheet, design review, design failures, recorded runs |
 
 ## Documents
