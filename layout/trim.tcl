@@ -140,6 +140,8 @@ set unit 0.7
 set fixed 8
 # Scale each switch to its leg, because a K3 switch as small as the others lags and reverses the 7 to 8 step
 array set switch {0 0.4 1 0.6 2 1.0 3 2.0}
+# Give the KICK driver 2 um fingers, because with 1 um KICK is still rising at ss when the amplifier's tail turns on
+set driver 2.0
 set x 1.7
 set linkx [expr {$x + 0.9}]
 set saen [expr {$x - 0.62}]
@@ -262,7 +264,7 @@ set ta_high [lindex [lindex $result 1] end]
 rect m1 [expr {$x - 0.30}] $ta_low [expr {$x - 0.14}] [expr {$ta_high + 0.13}]
 
 # Draw the NMOS of the SAE inverters
-set result [stack n $x $y {c {g 0.13 1.0} c {g 0.13 0.6} c} left]
+set result [stack n $x $y {c {g 0.13 1.0} c {g 0.13 1.0} c} left]
 set gates [lindex $result 0]
 set contacts [lindex $result 1]
 hop [expr {$x - 0.30}] $saen [lindex $gates 0]
@@ -278,7 +280,7 @@ set well_bottom $y
 set y [expr {$y + 0.31}]
 supply $x $y $vdd
 set y [expr {$y + 0.30 + 0.4}]
-set result [stack p $x $y {c {g 0.13 1.0} c {g 0.13 1.0} c {g 0.13 1.0} c} left]
+set result [stack p $x $y [list c {g 0.13 1.0} c [list g 0.13 $driver] c [list g 0.13 $driver] c] left]
 set gates [lindex $result 0]
 set contacts [lindex $result 1]
 hop [expr {$x - 0.30}] $sae [lindex $gates 0]

@@ -80,7 +80,7 @@ C {devices/lab_pin.sym} 1220 0 2 0 {name=l20 lab=VDD}
 T {first inversion of SAE} 1160 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MNINV1
 l=0.13u
-w=0.6u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -93,7 +93,7 @@ C {devices/lab_pin.sym} 20 200 2 0 {name=l24 lab=VSS}
 T {first inversion of SAE} -40 245 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 200 0 0 {name=MPINV2
 l=0.13u
-w=1u
+w=2u
 ng=1
 m=2
 model=sg13_lv_pmos
