@@ -610,6 +610,68 @@ column by 16 (schematic, the design as landed, with the first cut's sense amplif
 The power bench gave 75.90 uA for the whole macro in the same conditions. The timing block's line carries the
 first cut's SAE load (9.8 fF a column); with the lean sense path of the second attempt it was 4.52 uA.
 
+Drawn cells
+-----------
+
+bitcell, sa and trim are drawn (``layout/``). Each has its own configuration of kind analog, which runs the
+kit's KLayout DRC, Magic's extraction with netgen's LVS, and one row on the cell alone at tt, ss and ff. The
+last runs (``signoff run signoff/CELL.toml``) passed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Row
+     - tt
+     - ss
+     - ff
+   * - bitcell (3.01 x 2.77 um)
+     - ``rsnm``, ``write_trip`` at 0.9 V (mV)
+     - 181.95, 589.83
+     - 188.59, 648.31
+     - 156.71, 528.34
+   * - sa (3.84 x 64.42 um)
+     - ``sa_bitline_load`` (fF, at most 10; ``benches/sa_load.sp``)
+     - 8.31
+     - 8.34
+     - 8.33
+   * - trim (7.50 x 49.24 um)
+     - ``trim_kick_monotonic`` (mV, at least 0)
+     - 13.83
+     - 7.52
+     - 14.58
+
+The margins of the extracted bit cell equal the schematic's to the last digit, because both benches are DC
+sweeps, which wiring capacitance does not touch. The extracted sense amplifier adds 8.3 fF to a bitline
+against 4.6 fF on the schematic: its bitline wires and input gates' poly run 64 um. The trim's row is the
+smallest step of the kick between adjacent codes when the drawn amplifier's SAED crosses VDD/2, with the drawn
+sa in the bench. A 2 x 2 and a 3 x 3 array of mirrored bit cells in a scratch configuration (not committed)
+passed the kit's DRC deck, and failed it on Act.b and pSD.b with the columns squeezed to 2.95 um.
+
+``signoff sim signoff/sram16x16.toml gate_loads --corner ss,ff`` on the drawn cells gave the loads that
+``spice/gate_loads.sp`` holds: SAE 22.1 fF a column at ss, 0.9 V and 24.4 fF at ff, 1.32 V (8.2 and 10.7 fF on
+the schematic), a word line 1.64 fF and its complement 1.65 fF a cell, and a bitline 0.81 fF a cell, each with
+its stretch of wire. With those loads the timing bench, run at every corner at 0.9 and 1.32 V
+(``signoff sim signoff/sram16x16.toml timing``, drawn cells extracted, the trim before its last KICK driver),
+met every row after the SAE driver was resized (``doc/failures.rst``): decode delay 1.14 to 2.86 ns, decision
+before precharge at least 0.57 ns, SAE ends at most 8.09 ns after CLK fall (ss, 0.9 V), SAE after the word line
+at least 0.33 ns.
+
+On the whole macro with the drawn cells extracted (``make macro``, 4,182 devices against 4,022 on the
+schematic):
+
+- ``signoff sim signoff/sram16x16.toml readwrite --corner tt``: 0 errors, write time 3.27 ns (3.23 ns on the
+  schematic), 2,367 timepoints; 8 CPU-minutes before identical fingers were merged, against 6.2 on the
+  schematic.
+- ``signoff sim signoff/sram16x16.toml march --corner ss --at vdd=0.9``: 0 errors, 33 CPU-minutes beside
+  other runs (timing block before the SAE driver was resized).
+- ``signoff sim signoff/sram16x16.toml power --corner tt``: 99.5 uA at 1.2 V, 20 MHz, every bit read back
+  right (75.9 uA on the schematic). The drawn SAE net, the word lines' wire in the drawn cells and the larger
+  trim and SAE drivers account for the rise; ``supply_current`` stays listed in ``signoff/pending``.
+- ``signoff sim signoff/sram16x16.toml trim --corner ss --samples 16`` and ``--corner fs --samples 8``
+  on the tester's path: trimmed offset 0.23 to 2.48 mV at ss and 0.45 to 2.36 mV at fs, raw offset up to
+  9.7 mV, split ratio 0.962 to 1.000.
+
 CI
 --
 
