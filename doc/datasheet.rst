@@ -287,8 +287,10 @@ as = ad = W x 0.34 um and ps = pd = 2 (W + 0.34 um), ``sg13g2_moslv_mod.lib``).
 
    A write of row 3 and reads of rows 0 and 1 at 50 MHz, tt, 0.9 V: the word line rises after the decode delay
    and falls at CLK fall, the written or read bitline swings fully while it is high, SAE fires after the word
-   line has fallen, and Q0 follows the word read (schematic, drawn by ``make readwrite`` from the wave file
-   that its deck writes).
+   line has fallen, and Q0 follows the word read (bitcell, sa and trim extracted, the rest schematic; drawn
+   from the wave file of ``signoff sim signoff/sram16x16.toml readwrite --corner tt``, the run of ``make
+   readwrite``). When SAE rises the amplifier's input devices pull the bitline that the read discharged about
+   0.1 V below ground for about 2 ns, with every word line off.
 
 .. figure:: img/butterfly.png
 

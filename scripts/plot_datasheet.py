@@ -90,7 +90,7 @@ def readwrite_wave(path, output):
         axis.set_ylabel("V")
         axis.legend(fontsize=7, loc="upper right")
     axes[-1].set_xlabel("time (ns)")
-    axes[0].set_title("Write of row 3, reads of rows 0 and 1, tt, 0.9 V, 50 MHz, drawn cells extracted")
+    axes[0].set_title("Write of row 3, reads of rows 0 and 1, tt, 0.9 V, 50 MHz, drawn cells extracted", fontsize=9)
     figure.tight_layout()
     output.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(output)
