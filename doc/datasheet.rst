@@ -267,11 +267,11 @@ as = ad = W x 0.34 um and ps = pd = 2 (W + 0.34 um), ``sg13g2_moslv_mod.lib``).
      - 4 mV
      - CI (``make test``); ``make periphery-crossings``
    * - Trim LSB (extracted sa and trim)
-     - 4.17 (sf) to 5.58 mV (ss)
+     - 4.24 (sf) to 5.94 mV (ss)
      - at most 7 mV
      - ``make sense-steps``
    * - Trim range (extracted sa and trim)
-     - -28.8 to +33.7 mV at least (sf)
+     - -28.8 to +34.8 mV at least (sf)
      - +/-27 mV
      - ``make sense-steps``
    * - Decode delay (CLK rise to WLEN)

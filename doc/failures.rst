@@ -276,7 +276,15 @@ Trim kick late on the drawn cell
 Code 7 to 8 reversed at ss when the tail turns on
    With one switch size for every leg, the 8-unit leg's line lagged the others, and the kick step from code 7
    to 8 was -10.48 mV at ss when SAED crossed VDD/2 (row ``trim_kick_monotonic`` of ``signoff/trim.toml``).
-   The switches are now sized to their legs (0.4, 0.6, 1.0 and 2.0 um).
+   The switches are now sized to their legs (0.4, 0.6, 1.0 and 2.0 um). That left 0.15 mV of order at ss,
+   where KICK reached only 0.74 V when the tail turned on; the KICK driver became two 2 um fingers and the
+   SAEN inverter's NMOS 1.0 um (7.52 mV at ss).
+
+Far trim steps over 8 mV at ss
+   With the stronger KICK driver the steps far from the middle grew at ss, 0.9 V, 0 C: 8.44 mV from code 0 to
+   1 and 8.13 mV from 2 to 3, against the plan's 8 mV gap budget (``make sense-steps``, ``doc/runs.rst``).
+   Within +/-20 mV of the middle every step is 7.19 mV or less. Not fixed yet: a driver between 1 and 2 um
+   fingers, or legs scaled for the first-stage gain far from balance, are the next things to try.
 
 Decision after precharge with the drawn sense columns
    The drawn sa and trim load SAE with 22.1 to 24.4 fF a column against 8.2 to 10.7 fF on the schematic, most of

@@ -137,9 +137,10 @@ PMOS access on (WLB = 0) and 207.5 mV with it off, so the cell benches measure t
 Trim step and range
 -------------------
 
-``make sense-steps`` finds the offset at each of the 16 codes at every corner, without mismatch, to 0.16 mV.
+``make sense-steps`` finds the offset at each of the 16 codes at every corner, without mismatch, to 0.16 mV,
+on the extracted sa and trim with the output latch's schematic (``build/sense/trim_steps.md``).
 
-.. list-table:: Trim step and range (schematic of sa, trim and doutlat, no mismatch, ``make sense-steps``)
+.. list-table:: Trim step and range (extracted sa and trim, schematic doutlat, no mismatch, ``make sense-steps``)
    :header-rows: 1
 
    * - Corner
@@ -151,49 +152,53 @@ Trim step and range
      - Code 15 (mV)
      - Code 0 (mV)
    * - tt, 1.2 V, 25 C
-     - 5.17
+     - 5.34
      - 4.22
-     - 5.62
-     - -0.18
-     - 5.62
-     - -39.0
-     - +38.5
+     - 6.41
+     - -0.06
+     - 6.41
+     - -38.0
+     - +42.1
    * - ss, 0.9 V, 0 C
-     - 4.88
-     - 3.12
      - 5.94
-     - -0.36
-     - 5.94
-     - -35.9
-     - +37.3
-   * - ff, 1.32 V, 85 C
-     - 4.82
      - 4.06
-     - 5.31
+     - 8.44
      - -0.16
-     - 5.31
-     - -35.1
-     - +37.3
+     - 8.44
+     - -34.9
+     - +54.1
+   * - ff, 1.32 V, 85 C
+     - 4.79
+     - 3.91
+     - 5.62
+     - -0.05
+     - 5.62
+     - -33.8
+     - +38.0
    * - sf, 0.9 V, 85 C
-     - 4.33
-     - 3.75
-     - 5.00
-     - -0.13
-     - 5.00
-     - -30.2
+     - 4.24
+     - 3.28
+     - 5.16
+     - -0.12
+     - 5.16
+     - -28.8
      - +34.8
    * - fs, 0.9 V, 0 C
-     - 4.33
-     - 2.66
-     - 5.00
-     - -0.39
-     - 5.00
-     - -34.8
-     - +30.2
+     - 5.04
+     - 3.75
+     - 6.41
+     - -0.10
+     - 6.41
+     - -33.4
+     - +42.3
 
-The LSB spreads 1.19 times over the corners (budget 1.6), the largest gap between adjacent codes is 5.94 mV at
-ss (budget 8 mV, C3), the carry error is at most 0.39 LSB (fs), and the range reaches at least -30.2 and
-+30.2 mV (budget +/-27 mV).
+The LSB spreads 1.40 times over the corners (budget 1.6), the carry error is at most 0.16 LSB (ss), and the
+range reaches at least -28.8 and +34.8 mV (sf; budget +/-27 mV). The largest gap misses its budget of 8 mV at
+ss, 0.9 V, 0 C: the steps from code 0 to 1 (8.44 mV) and from 2 to 3 (8.13 mV) are the first-stage kicks far
+from the middle, where the offset is +54 to +31 mV. A die needs those codes only with a raw offset above about
++30 mV, five times the raw sigma; within +/-20 mV of the middle every step at ss is 7.19 mV or less. The gaps
+grew with the KICK driver of two 2 um fingers, which the kick's order at the tail's turn-on needs at ss
+(``doc/failures.rst``). The schematic trim before the drawing gave at most 5.94 mV (ss) and a spread of 1.19.
 
 Periphery at the crossings
 --------------------------

@@ -48,7 +48,7 @@ Each figure names the run that made it; `doc/runs.rst` has the details.
 | Supply current, tt, 1.2 V, 20 MHz (`supply_current`) | 30 uA | **75.9 uA, unmet** (pending; best 32.3 uA with a sense path that loses the trimmed offset; `doc/failures.rst`) | `signoff sim signoff/sram16x16.toml power --corner tt` |
 | Sense amplifier offset after trim (`sa_offset_trimmed`), on the tester's path | 4 mV | at most 2.98 mV on 40 samples at each corner (raw offset up to 24.1 mV, split ratio at least 0.92) | CI (`make test`, doc/runs.rst) |
 | Sense amplifier input-referred noise (`.noise` estimate, `benches/sa_noise.sp`) | | 0.12 to 0.17 mV rms (ss and ff, 0.9 and 1.32 V) | `signoff sim signoff/sram16x16.toml sa_noise` |
-| Trim step spread and largest gap between codes, extracted sa and trim | 1.6 times, 8 mV | 1.34 times, 7.03 mV (ss) | `make sense-steps` |
+| Trim step spread and largest gap between codes, extracted sa and trim (the plan's budget) | 1.6 times, 8 mV | 1.40 times; **8.44 mV at ss, over budget** (code 0 to 1, +54 mV from the middle; 7.19 mV or less within +/-20 mV) | `make sense-steps` |
 | Drawn cells: DRC errors, LVS | 0, match | 0, match for bitcell (3.01 x 2.77 um), sa (3.84 x 64.42 um) and trim (7.50 x 49.24 um) | `signoff run signoff/bitcell.toml` (and sa, trim) |
 | LU.b and wide-metal spaces, own measure (bit cell as the 16 x 16 array, sa, trim) | 0 | 0, 0 | `signoff sim signoff/sram16x16.toml layout_rules` |
 | Read access time against the Python model | 15% | not built yet (pending) | |
