@@ -249,6 +249,36 @@ ss, 0.9 V, 85 C, so the case is listed in ``signoff/pending``. With the new sens
 attempt (lighter SAE) the rework's other crossings gave decode delays of 1.22 to 3.14 ns, write times of 1.27
 to 4.48 ns and decisions 0.68 to 2.06 ns ahead of precharge; those runs used a design that was not kept.
 
+With bitcell, sa and trim extracted and the SAE driver resized (``doc/failures.rst``, Drawn core), the same
+bench at the two closest crossings gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Decode delay (ns)
+     - Write time (ns)
+     - Decision before precharge (ns)
+     - SAE end (ns)
+     - Split-read SAE end (ns)
+   * - ss, 0.9 V, 85 C
+     - 3.23
+     - 4.502
+     - 1.95
+     - 8.95
+     - 6.07
+   * - ff, 1.32 V, 0 C
+     - 1.006
+     - 1.28
+     - 0.58
+     - 2.64
+     - 1.90
+
+The decode delay now meets the project's 1.0 ns line at ff, 1.32 V, 0 C, but the write time at ss, 0.9 V,
+85 C is 2 ps over its 4.5 ns budget and SAE ends 0.05 ns inside its 9 ns line there. The drawn word line
+carries 1.64 fF a cell against 0.39 fF of gate alone, and the larger stage that ends SAE loads the delayed
+clock. The case stays in ``signoff/pending``.
+
 ``make block-crossings`` runs the short benches of precharge, wdrv and predec at the same eight crossings
 (schematic, design of the timing rework): precharge restores a bitline in 0.37 to 1.14 ns (worst at ss, 0.9 V,
 0 C) and leaves at most 0.05 mV on the rail 5 ns after PRE_N falls; the write driver drives a bitline in 0.18
