@@ -227,7 +227,7 @@ as = ad = W x 0.34 um and ps = pd = 2 (W + 0.34 um), ``sg13g2_moslv_mod.lib``).
      - Limit
      - Run
    * - Write and read back at 0.9 V, 50 MHz
-     - 0 errors at tt, ss, ff
+     - 0 errors at tt (drawn cells extracted); at ss and ff on the schematic before the drawing
      - 0 errors
      - ``make readwrite``, ``make readwrite-corners``
    * - March X, 16 words, 50 MHz
@@ -235,7 +235,7 @@ as = ad = W x 0.34 um and ps = pd = 2 (W + 0.34 um), ``sg13g2_moslv_mod.lib``).
      - 0 errors
      - CI (``make test``)
    * - Write time (CLK rise to both storage nodes past VDD/2), 0.9 V
-     - 3.23 ns tt; 4.44 ns at ss, 85 C (timing bench)
+     - 3.27 ns tt; 4.502 ns at ss, 85 C (timing bench), 2 ps over
      - 4.5 ns
      - ``make readwrite``; ``signoff sim signoff/sram16x16.toml timing --corner ss --at temp=85``
    * - \|BL - BLB\| when WLEN rises after a read of the inverse word
@@ -275,7 +275,7 @@ as = ad = W x 0.34 um and ps = pd = 2 (W + 0.34 um), ``sg13g2_moslv_mod.lib``).
      - +/-27 mV
      - ``make sense-steps``
    * - Decode delay (CLK rise to WLEN)
-     - 0.99 (ff, 1.32 V, 0 C, unmet) to 3.17 ns (ss, 0.9 V, 85 C)
+     - 1.006 (ff, 1.32 V, 0 C) to 3.23 ns (ss, 0.9 V, 85 C)
      - at least 1 ns
      - ``signoff sim signoff/sram16x16.toml timing`` at those crossings
    * - Sense amplifier input-referred noise (``.noise`` estimate)
