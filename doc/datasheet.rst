@@ -124,8 +124,9 @@ precharge rails. The production procedure reads every code at zero split, then t
 at +/-4 mV, votes three reads where a read comes out backwards, and ranks the candidates on a falling split
 of eight levels, so that read noise neither stops a good die nor picks a worse code. It runs from a tester's
 script as ``python3 -m sram16x16.trim --vdd 1.2``, which writes one request line a read on stdout and takes Q
-back on stdin; ``--help`` gives the protocol. The code found is held for life. On the schematic a code found at
-1.2 V and 25 C leaves up to 5.64 mV at ss, 0.9 V, 0 C, over the 4 mV limit (row ``trim_fixed_code``, unmet).
+back on stdin; ``--help`` gives the protocol. The code found is held for life. On the extracted sa and trim a
+code found at 1.2 V and 25 C leaves up to 6.11 mV at ff, 1.32 V, 85 C, over the 4 mV limit, on 4 of 20 samples
+(row ``trim_fixed_code`` in CI, unmet).
 
 Operating conditions
 --------------------
@@ -230,7 +231,7 @@ as = ad = W x 0.34 um and ps = pd = 2 (W + 0.34 um), ``sg13g2_moslv_mod.lib``).
      - 0 errors at tt (drawn cells extracted); at ss and ff on the schematic before the drawing
      - 0 errors
      - ``make readwrite``, ``make readwrite-corners``
-   * - March X, 16 words, 50 MHz
+   * - March X, 16 words, 50 MHz (drawn cells extracted)
      - 0 errors at all five corners, 0.9 and 1.32 V
      - 0 errors
      - CI (``make test``)
@@ -239,9 +240,10 @@ as = ad = W x 0.34 um and ps = pd = 2 (W + 0.34 um), ``sg13g2_moslv_mod.lib``).
      - 4.5 ns
      - ``make readwrite``; ``signoff sim signoff/sram16x16.toml timing --corner ss --at temp=85``
    * - \|BL - BLB\| when WLEN rises after a read of the inverse word
-     - 0.32 mV (ff, 0.9 V) worst
+     - 0.063 mV (ss, 0.9 V) worst in March X at every corner (drawn cells extracted); 0.32 mV (ff, 0.9 V) in
+       readwrite on the schematic
      - 10 mV
-     - ``make readwrite-corners``
+     - CI; ``make readwrite-corners``
    * - Read SNM, 0.9 V (extracted bit cell)
      - 156.7 mV (ff) worst
      - at least 70 mV
@@ -254,16 +256,17 @@ as = ad = W x 0.34 um and ps = pd = 2 (W + 0.34 um), ``sg13g2_moslv_mod.lib``).
      - read 9.90, write 7.48 (ss)
      - at least 5
      - ``make margins``
-   * - Standby current, ff, 1.32 V, 85 C
-     - 0.646 uA
+   * - Standby current, ff, 1.32 V, 85 C (extracted bit cell)
+     - 0.643 uA
      - 1 uA
      - ``signoff sim signoff/sram16x16.toml standby``
-   * - Supply current, tt, 1.2 V, 20 MHz
-     - 75.9 uA, unmet
+   * - Supply current, tt, 1.2 V, 20 MHz (drawn cells extracted)
+     - 100.5 uA, unmet (75.9 uA on the schematic)
      - 30 uA
-     - ``signoff sim signoff/sram16x16.toml power --corner tt``
-   * - Sense amplifier offset after trim
-     - at most 2.55 mV, 40 samples at each corner; at most 2.52 mV, 4 samples at each of eight crossings
+     - CI (``signoff sim signoff/sram16x16.toml power --corner tt``)
+   * - Sense amplifier offset after trim (extracted sa and trim, tester's path)
+     - at most 3.11 mV, 40 samples at each corner; on the schematic before the drawing at most 2.52 mV, 4
+       samples at each of eight crossings
      - 4 mV
      - CI (``make test``); ``make periphery-crossings``
    * - Trim LSB (extracted sa and trim)

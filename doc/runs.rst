@@ -710,12 +710,14 @@ schematic):
 CI
 --
 
-The last CI run before landing (``.ci/run`` on a clean clone with an empty HOME, 8 cores) took 64 minutes. March X
-ran 22,500 to 22,700 timepoints at 0.9 V and 23,200 to 23,300 at 1.32 V, with 0 errors at all ten points, and
-the eight runs of the first wave took about 40 minutes each beside the other benches. The trim bench took about
-34 s a sample (45 reads). ``sa_offset_trimmed`` was at most 2.98 mV on 40 samples at each corner (raw offset up to
-24.1 mV, split ratio at least 0.92), except that one sample at tt stopped on a recovered singular-matrix warning;
-the session fix that passes that warning came after this run, and the sample then gave a trimmed offset within
-4 mV in a run of its own. ``trim_fixed_code`` held the code within 4 mV on 17 of 20 samples and reached
-5.64 mV at ss, 0.9 V, 0 C (listed in ``signoff/pending``). ``supply_current`` (75.9 uA) and
-``model_access_time`` failed as listed. Every other row passed.
+The last CI run (``.ci/run`` on a clean clone with an empty HOME, 8 cores, commit ef88b02, bitcell, sa and trim
+extracted) took 73 minutes and ended SIGNOFF PASS for bitcell, sa and trim and SIGNOFF OPEN for sram16x16, where
+only rows on the pending list failed. March X ran 22,500 to 23,100 timepoints with 0 errors at all ten points.
+``sa_offset_trimmed`` was at most 3.11 mV on 40 samples at each corner (ss sample 38), with raw offsets up to
+24.1 mV and a split ratio of at least 0.953. ``readwrite`` wrote in 3.27 ns at tt, 0.9 V, the bitline history
+was at most 0.063 mV, standby drew 0.643 uA, the sense amplifier and trim added at most 8.45 fF to a bitline,
+and every timing row was met (decode delay at least 1.14 ns, decision 0.56 ns ahead of precharge, SAE ending
+at most 8.09 ns after CLK fall). ``trim_fixed_code`` held the code within 4 mV on 16 of 20 samples and reached
+6.11 mV at ff (1.32 V, 85 C), 5.48 mV at fs and 5.36 mV at ss (0.9 V, 0 C); ``supply_current`` gave
+100.5 uA. Both are listed in ``signoff/pending``, as is ``model_access_time``. The write stretch row at 0.8 V
+missed (sigma over mean 0.2096 at ss, a mu/sigma of 4.77) and gates nothing.
