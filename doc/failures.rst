@@ -293,3 +293,15 @@ Decision after precharge with the drawn sense columns
    grew to 6/3 um, the stage that drives its gates to 0.6 and 0.9 um, and the pull-up that turns precharge on
    became a weak 0.15/0.75 um device (0.57 ns of margin at worst, SAE ending 8.09 ns after CLK fall at ss,
    0.9 V against 9 ns). A longer precharge chain gave the same margin but slowed the decode by 0.4 ns at ss.
+
+Write time over budget at ss, 0.9 V, 85 C
+   With the drawn cells the timing bench wrote the cell in 4.502 ns at ss, 0.9 V, 85 C against the 4.5 ns
+   budget, and SAE ended 8.95 ns after CLK fall against 9 ns. The write drivers were enabled from the delay
+   chain's second stage, which through the three-high gate and the 45 fF WDE net came 0.08 ns after WLEN, so
+   the bitline was still falling (half-way at 4.16 ns) when the word line opened. PRE_N now gates the drivers
+   in place of that stage, so they drive the bitlines as soon as precharge is off and the bitline is down
+   before the word line rises (WDE at 2.08 ns). The stage lost two gates of load, which shortened the decode
+   delay to 0.97 ns at ff, 1.32 V, 0 C, so its PMOS grew from 0.88 to 1.0 um long (1.03 ns). The pull-up that
+   ends SAE (MPSA2, MPSA3) grew to 1.2 um and the SAE driver's NMOS to 4.5 um. At the eight crossings the
+   write time is now at most 4.18 ns and SAE ends at most 8.53 ns after CLK fall (ss, 0.9 V, 85 C)
+   (``doc/runs.rst``, Periphery at the crossings).

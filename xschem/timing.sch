@@ -43,7 +43,7 @@ C {devices/lab_pin.sym} 320 30 2 0 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 320 0 2 0 {name=l8 lab=VSS}
 T {decode delay, long channel at minimum width} 260 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MPD2
-l=0.88u
+l=1.0u
 w=0.15u
 ng=1
 m=1
@@ -54,7 +54,7 @@ C {devices/lab_pin.sym} 620 -30 2 0 {name=l9 lab=VDD}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l10 lab=D1}
 C {devices/lab_pin.sym} 620 30 2 0 {name=l11 lab=D2}
 C {devices/lab_pin.sym} 620 0 2 0 {name=l12 lab=VDD}
-T {decode delay, long channel at minimum width} 560 45 0 0 0.2 0.2 {}
+T {decode delay, long channel at minimum width; 1.0 um keeps 1.0 ns at ff, 1.32 V, 0 C} 560 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MND2
 l=1.55u
 w=0.15u
@@ -272,10 +272,10 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 920 770 2 0 {name=l77 lab=NE1}
-C {devices/lab_pin.sym} 880 800 0 0 {name=l78 lab=D2}
+C {devices/lab_pin.sym} 880 800 0 0 {name=l78 lab=PRE_N}
 C {devices/lab_pin.sym} 920 830 2 0 {name=l79 lab=NE2}
 C {devices/lab_pin.sym} 920 800 2 0 {name=l80 lab=VSS}
-T {D2 starts the drivers a third of the decode delay early} 860 845 0 0 0.2 0.2 {}
+T {PRE_N starts the drivers once precharge is off, ahead of the word line} 860 845 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=MNE3
 l=0.13u
 w=0.3u
@@ -311,7 +311,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 620 970 2 0 {name=l89 lab=VDD}
-C {devices/lab_pin.sym} 580 1000 0 0 {name=l90 lab=D2}
+C {devices/lab_pin.sym} 580 1000 0 0 {name=l90 lab=PRE_N}
 C {devices/lab_pin.sym} 620 1030 2 0 {name=l91 lab=EN}
 C {devices/lab_pin.sym} 620 1000 2 0 {name=l92 lab=VDD}
 T {minimum} 560 1045 0 0 0.2 0.2 {}
@@ -551,7 +551,7 @@ C {devices/lab_pin.sym} 20 2000 2 0 {name=l164 lab=VDD}
 T {ends SAE once precharge is on} -40 2045 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 2000 0 0 {name=MPSA2
 l=0.13u
-w=0.6u
+w=1.2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -561,7 +561,7 @@ C {devices/lab_pin.sym} 320 1970 2 0 {name=l165 lab=PSA}
 C {devices/lab_pin.sym} 280 2000 0 0 {name=l166 lab=PRE_N}
 C {devices/lab_pin.sym} 320 2030 2 0 {name=l167 lab=SAEB}
 C {devices/lab_pin.sym} 320 2000 2 0 {name=l168 lab=VDD}
-T {ends SAE once precharge is on, except in a split read} 260 2045 0 0 0.2 0.2 {}
+T {ends SAE once precharge is on, except in a split read; 1.2 um for the 9 ns line at ss, 0.9 V, 85 C} 260 2045 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 2000 0 0 {name=MNSA1
 l=0.13u
 w=0.9u
@@ -603,7 +603,7 @@ C {devices/lab_pin.sym} 20 2200 2 0 {name=l180 lab=VDD}
 T {16 drawn sense columns and wire, about 390 fF} -40 2245 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 2200 0 0 {name=MNSD
 l=0.13u
-w=3u
+w=4.5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -613,7 +613,7 @@ C {devices/lab_pin.sym} 320 2170 2 0 {name=l181 lab=SAE}
 C {devices/lab_pin.sym} 280 2200 0 0 {name=l182 lab=SAEB}
 C {devices/lab_pin.sym} 320 2230 2 0 {name=l183 lab=VSS}
 C {devices/lab_pin.sym} 320 2200 2 0 {name=l184 lab=VSS}
-T {16 drawn sense columns and wire, about 390 fF} 260 2245 0 0 0.2 0.2 {}
+T {16 drawn sense columns and wire, about 390 fF; 4.5 um ends SAE in 0.55 ns at ss, 0.9 V, 85 C} 260 2245 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 2200 0 0 {name=MNP1
 l=0.13u
 w=0.3u
@@ -928,7 +928,7 @@ C {devices/lab_pin.sym} 320 3400 2 0 {name=l280 lab=VSS}
 T {16 latch clocks and wire, about 30 fF} 260 3445 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 3600 0 0 {name=MPSA3
 l=0.13u
-w=0.6u
+w=1.2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -938,7 +938,7 @@ C {devices/lab_pin.sym} 320 3570 2 0 {name=l900 lab=VDD}
 C {devices/lab_pin.sym} 280 3600 0 0 {name=l901 lab=TS}
 C {devices/lab_pin.sym} 320 3630 2 0 {name=l902 lab=PSA}
 C {devices/lab_pin.sym} 320 3600 2 0 {name=l903 lab=VDD}
-T {in a split read CKD ends SAE, as PRE_N does in a read} 260 3645 0 0 0.2 0.2 {}
+T {TS low in a read: in series with MPSA2, 1.2 um; in a split read CKD ends SAE} 260 3645 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 3600 0 0 {name=MNSA3
 l=0.13u
 w=0.45u
