@@ -8,6 +8,15 @@ XSCHEM_NETLIST = xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_s
 LEAVES = bitcell precharge wdrv sa trim doutlat predec rowdrv timing
 LEAF_NETLISTS = $(patsubst %,build/xschem/%.spice,$(LEAVES))
 
+# Drawn cells: those with a layout in signoff/sram16x16.toml, as sram16x16/spicesession.py reads them
+DRAWN := $(shell $(PYTHON) -m sram16x16.spicesession)
+ifeq ($(DRAWN),)
+$(error no drawn cells from sram16x16/spicesession.py)
+endif
+
+# A leaf's netlist: extracted when it is drawn, else its schematic
+leaf_netlist = $(if $(filter $(1),$(DRAWN)),build/extracted,build/xschem)/$(1).spice
+
 .PHONY: all leaves unit-tests test readwrite readwrite-corners offcurrent setup
 all: leaves macro ctrl benches layout
 
@@ -68,7 +77,6 @@ build/spice/sram16x16.sp: $(MACRO_SPICE)
 	cat $(MACRO_SPICE) > $@
 
 # The same macro with the drawn cells as extracted, which the whole-macro benches simulate
-DRAWN = bitcell sa trim
 DRAWN_NETLISTS = $(patsubst %,build/extracted/%.spice,$(DRAWN)) \
 	$(patsubst %,build/xschem/%.spice,$(filter-out $(DRAWN),$(LEAVES)))
 KIT_CELLS = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice

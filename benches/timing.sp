@@ -26,9 +26,9 @@ xtiming CLK RD WR TS PRE_N EQ_N WLEN WDE SAE DCK SUPPLY 0 timing
 
 * the selected row and the 15 others on WLEN
 xrow SUPPLY SUPPLY WLEN WL WLB SUPPLY 0 rowdrv
-cwlen WLEN 0 {15 * (c_wlen_lo + (c_wlen_hi - c_wlen_lo) * supply_pos) + c_row_net}
-cwl WL 0 {15 * (c_wl_lo + (c_wl_hi - c_wl_lo) * supply_pos) + c_wordline}
-cwlb WLB 0 {15 * (c_wlb_lo + (c_wlb_hi - c_wlb_lo) * supply_pos) + c_wordline}
+cwlen WLEN 0 {15 * c_wlen_row + c_row_net}
+cwl WL 0 {15 * c_wl_cell + c_wordline}
+cwlb WLB 0 {15 * c_wlb_cell + c_wordline}
 
 * one column with its 16 cells, cell 0 on the selected row, trim at code 8
 xcol BL BLB D Q PRE_N EQ_N WDE SAE DCK RST_N SUPPLY 0 0 0 SUPPLY SUPPLY SUPPLY 0 column
@@ -71,11 +71,11 @@ xqload qload Q LOADS 0 sg13g2_inv_1
 cq Q 0 10f
 
 * the 15 other columns on the column nets
-cpre PRE_N 0 {15 * (c_pre_lo + (c_pre_hi - c_pre_lo) * supply_pos) + c_column_net}
-ceq EQ_N 0 {15 * (c_eq_lo + (c_eq_hi - c_eq_lo) * supply_pos) + c_column_net}
-cwde WDE 0 {15 * (c_wde_lo + (c_wde_hi - c_wde_lo) * supply_pos) + c_column_net}
-csae SAE 0 {15 * (c_sae_lo + (c_sae_hi - c_sae_lo) * supply_pos) + c_column_net}
-cdck DCK 0 {15 * (c_dck_lo + (c_dck_hi - c_dck_lo) * supply_pos) + c_column_net}
+cpre PRE_N 0 {15 * c_pre_column + c_column_net}
+ceq EQ_N 0 {15 * c_eq_column + c_column_net}
+cwde WDE 0 {15 * c_wde_column + c_column_net}
+csae SAE 0 {15 * c_sae_column + c_column_net}
+cdck DCK 0 {15 * c_dck_column + c_column_net}
 
 .save v(CLK) v(WLEN) v(WL) v(PRE_N) v(EQ_N) v(SAE) v(DCK) v(SUPPLY) v(xcol.out) v(xcol.outb)
 .save v(xcell0.q) v(xcell0.qb)

@@ -1,7 +1,7 @@
 # Sense amplifier trim steps
 
 SENSE_CORNERS = tt ss ff sf fs
-SENSE_CELLS = build/extracted/sa.spice build/extracted/trim.spice build/xschem/doutlat.spice
+SENSE_CELLS = $(foreach cell,sa trim doutlat,$(call leaf_netlist,$(cell)))
 SENSE_CODE = sram16x16/trimsteps.py sram16x16/column.py sram16x16/offset.py sram16x16/spicesession.py
 
 .PHONY: sense-steps sense-test

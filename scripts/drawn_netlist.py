@@ -8,6 +8,8 @@ import argparse
 import os
 import re
 import sys
+from dataclasses import dataclass
+from typing import NamedTuple
 
 KIT_CELL = re.compile(r"^sg13g2_\w+$", re.IGNORECASE)
 KIT_DEVICE = re.compile(r"^(sg13_\w+|rhigh|rppd|rsil|cap_cmim|cap_rfcmim)$", re.IGNORECASE)
@@ -15,6 +17,26 @@ KIT_DEVICE = re.compile(r"^(sg13_\w+|rhigh|rppd|rsil|cap_cmim|cap_rfcmim)$", re.
 
 class NetlistError(Exception):
     pass
+
+
+class Device(NamedTuple):
+    """A kit device of the flat netlist, as flatten() writes it"""
+    name: str
+    nodes: list
+    model: str
+    params: list
+
+
+@dataclass
+class Copies:
+    """One device and the count of devices that repeat its nets, model and sizes"""
+    name: str
+    terminals: list
+    params: list
+    count: int
+
+    def line(self):
+        return " ".join([self.name] + self.terminals + self.params + [f"m={self.count}"])
 
 
 def logical_lines(text):
@@ -71,7 +93,8 @@ def split_instance(line):
 
 
 def flatten(subckts, name, path, nets, out, used):
-    """Elements of subcircuit name under instance path, its ports mapped to nets"""
+    """Elements of subcircuit name under instance path, its ports mapped to nets: a Device for each kit
+    device and a line for each other element"""
     cell_name, ports, lines = subckts[name.lower()]
 
     def net(node):
@@ -104,7 +127,7 @@ def flatten(subckts, name, path, nets, out, used):
                 # left out, as LVS leaves it out.
                 if len(mapped) == 4 and len(set(mapped)) == 1:
                     continue
-                out.append(" ".join([element(instance)] + mapped + [target] + params))
+                out.append(Device(element(instance), mapped, target, params))
             else:
                 raise NetlistError(f"{instance} in {cell_name}: no subcircuit {target}")
         elif first in "crl":
@@ -132,32 +155,24 @@ def merge_copies(elements):
     # Exact for a run without mismatch, which is all that the whole-macro benches make; the
     # mismatch benches take the cells from signoff, finger by finger.
     merged, index = [], {}
-    for line in elements:
-        words = line.split()
-        if line[0] not in "xX":
-            merged.append(words)
+    for item in elements:
+        if not isinstance(item, Device):
+            merged.append(item)
             continue
-        params = [word for word in words[1:] if "=" in word and not word.lower().startswith("m=")]
-        multiplier = [int(word[2:]) for word in words[1:] if word.lower().startswith("m=")]
-        plain = [word for word in words[1:] if "=" not in word]
-        if len(plain) == 5 and plain[0] > plain[2]:
-            plain, params = swap_source_drain(plain, params)
+        params = [word for word in item.params if not word.lower().startswith("m=")]
+        multiplier = [int(word[2:]) for word in item.params if word.lower().startswith("m=")]
+        terminals = item.nodes + [item.model]
+        if len(item.nodes) == 4 and terminals[0] > terminals[2]:
+            terminals, params = swap_source_drain(terminals, params)
         params = sorted(params, key=lambda word: word.split("=")[0].lower())
-        key = (tuple(plain), tuple(params))
+        key = (tuple(terminals), tuple(params))
         count = multiplier[0] if multiplier else 1
         if key in index:
-            index[key][1] += count
+            index[key].count += count
         else:
-            index[key] = [words[0], count, plain, params]
+            index[key] = Copies(item.name, terminals, params, count)
             merged.append(index[key])
-    lines = []
-    for item in merged:
-        if isinstance(item, list) and len(item) == 4 and isinstance(item[1], int):
-            name, count, plain, params = item
-            lines.append(" ".join([name] + plain + params + [f"m={count}"]))
-        else:
-            lines.append(" ".join(item))
-    return lines
+    return [item.line() if isinstance(item, Copies) else item for item in merged]
 
 
 def kit_cells(library, names):

@@ -12,6 +12,14 @@
 .param c_wlb_lo = 1.65f c_wlb_hi = 1.73f
 .param c_wlen_lo = 1.05f c_wlen_hi = 0.94f
 .param c_bl_lo = 0.81f c_bl_hi = 0.77f
+* Loads at the run's supply: one column on the column nets, one row on WLEN, one cell on the others
 .param supply_pos = {(vdd - 0.9) / 0.42}
+.param c_sae_column = {c_sae_lo + (c_sae_hi - c_sae_lo) * supply_pos}
+.param c_pre_column = {c_pre_lo + (c_pre_hi - c_pre_lo) * supply_pos}
+.param c_eq_column = {c_eq_lo + (c_eq_hi - c_eq_lo) * supply_pos}
+.param c_wde_column = {c_wde_lo + (c_wde_hi - c_wde_lo) * supply_pos}
+.param c_dck_column = {c_dck_lo + (c_dck_hi - c_dck_lo) * supply_pos}
 .param c_wl_cell = {c_wl_lo + (c_wl_hi - c_wl_lo) * supply_pos}
 .param c_wlb_cell = {c_wlb_lo + (c_wlb_hi - c_wlb_lo) * supply_pos}
+.param c_wlen_row = {c_wlen_lo + (c_wlen_hi - c_wlen_lo) * supply_pos}
+.param c_bl_cell = {c_bl_lo + (c_bl_hi - c_bl_lo) * supply_pos}

@@ -1,7 +1,8 @@
 * Estimated wire loads of the schematic
-* Wires at 0.2 fF/um. The bit cell is drawn at 3.01 um (x) by 2.77 um (y), and its extraction holds
-* the bitlines and word lines across the array, so only the wire outside the array stays here.
+* Wires at 0.2 fF/um. The bit cell's extraction holds the bitlines and word lines across the array,
+* so only the wire outside the array stays here.
 .param wire_c_per_um = 0.2f
+* bit cell pitch as drawn in layout/bitcell.tcl, which tests/test_cell_pitch.py compares
 .param cell_pitch_x = 3.01
 .param cell_pitch_y = 2.77
 * bitline: 10 um from the array down to the column periphery

@@ -48,16 +48,16 @@ xtiming clk rd wr ts pre_n eq_n wlen wde sae dck vdd 0 timing
 xcolumn bl blb 0 q pre_n eq_n wde sae dck rst_n t3 t2 t1 t0 rail_t rail_c vdd 0 column
 
 * bitlines: 16 unselected cells with their stretch of bitline, and the wire to the column
-cbl bl 0 {{16 * (c_bl_lo + (c_bl_hi - c_bl_lo) * supply_pos) + c_bitline}}
-cblb blb 0 {{16 * (c_bl_lo + (c_bl_hi - c_bl_lo) * supply_pos) + c_bitline}}
+cbl bl 0 {{16 * c_bl_cell + c_bitline}}
+cblb blb 0 {{16 * c_bl_cell + c_bitline}}
 
 * other 15 columns and 16 rows as their measured loads, with the column wire
-cpre pre_n 0 {{15 * (c_pre_lo + (c_pre_hi - c_pre_lo) * supply_pos) + c_column_net}}
-ceq eq_n 0 {{15 * (c_eq_lo + (c_eq_hi - c_eq_lo) * supply_pos) + c_column_net}}
-cwde wde 0 {{15 * (c_wde_lo + (c_wde_hi - c_wde_lo) * supply_pos) + c_column_net}}
-csae sae 0 {{15 * (c_sae_lo + (c_sae_hi - c_sae_lo) * supply_pos) + c_column_net}}
-cdck dck 0 {{15 * (c_dck_lo + (c_dck_hi - c_dck_lo) * supply_pos) + c_column_net}}
-cwlen wlen 0 {{16 * (c_wlen_lo + (c_wlen_hi - c_wlen_lo) * supply_pos) + c_row_net}}
+cpre pre_n 0 {{15 * c_pre_column + c_column_net}}
+ceq eq_n 0 {{15 * c_eq_column + c_column_net}}
+cwde wde 0 {{15 * c_wde_column + c_column_net}}
+csae sae 0 {{15 * c_sae_column + c_column_net}}
+cdck dck 0 {{15 * c_dck_column + c_column_net}}
+cwlen wlen 0 {{16 * c_wlen_row + c_row_net}}
 
 * Q load as sg13g2_inv_1 and 10 fF
 xloadp qload q vdd vdd sg13_lv_pmos w=1.12u l=0.13u

@@ -1,5 +1,6 @@
 """LU.b and wide-metal spacing on drawn GDS"""
 
+import re
 import sys
 from dataclasses import dataclass
 
@@ -10,6 +11,7 @@ ACTIV = (1, 0)
 CONT = (6, 0)
 PSD = (14, 0)
 NWELL = (31, 0)
+PR_BOUNDARY = (189, 4)
 METALS = {
     "Metal1": (8, 0),
     "Metal2": (10, 0),
@@ -106,21 +108,34 @@ def wide_space_violations(layout, top, rule):
     return found
 
 
-def tile(layout, cell, columns, rows, pitch_x, pitch_y):
-    """The cell tiled as the array tiles it: odd columns mirrored in x, odd rows in y"""
+def boundary(layout, cell):
+    """The cell's prBoundary box, in database units"""
+    index = layout.find_layer(*PR_BOUNDARY)
+    box = cell.bbox(index) if index is not None else kdb.Box()
+    if box.empty():
+        raise LayoutError(f"{cell.name}: no prBoundary (189/4) to tile the cell at")
+    return box
+
+
+def tile(layout, cell, columns, rows):
+    """The cell tiled at its prBoundary as the array tiles it: odd columns mirrored in x, odd rows in y"""
+    frame = boundary(layout, cell)
     array = layout.create_cell(f"{cell.name}_array")
     for column in range(columns):
         for row in range(rows):
             mirror_x, mirror_y = column % 2, row % 2
-            rotation = {(0, 0): kdb.DTrans.R0, (1, 0): kdb.DTrans.M90,
-                        (0, 1): kdb.DTrans.M0, (1, 1): kdb.DTrans.R180}[(mirror_x, mirror_y)]
-            shift = kdb.DVector((column + mirror_x) * pitch_x, (row + mirror_y) * pitch_y)
-            array.insert(kdb.DCellInstArray(cell.cell_index(), kdb.DTrans(rotation, shift)))
+            rotation = {(0, 0): kdb.Trans.R0, (1, 0): kdb.Trans.M90,
+                        (0, 1): kdb.Trans.M0, (1, 1): kdb.Trans.R180}[(mirror_x, mirror_y)]
+
+            # Put the mirrored boundary's lower-left corner on the grid
+            mirrored = frame.transformed(kdb.Trans(rotation, 0, 0))
+            shift = kdb.Vector(column * frame.width() - mirrored.left, row * frame.height() - mirrored.bottom)
+            array.insert(kdb.CellInstArray(cell.cell_index(), kdb.Trans(rotation, shift)))
     return array
 
 
 def check(path, array=None):
-    """Violations of the cell in path, or of its array when array = (columns, rows, pitch_x, pitch_y)"""
+    """Violations of the cell in path, or of its array when array = (columns, rows)"""
     layout, top = read_top(path)
     if array:
         top = tile(layout, top, *array)
@@ -130,29 +145,27 @@ def check(path, array=None):
 
 
 def parse_array(text):
-    """COLUMNSxROWS:PITCH_X:PITCH_Y, pitches in um"""
-    try:
-        size, pitch_x, pitch_y = text.split(":")
-        columns, rows = (int(value) for value in size.lower().split("x"))
-        pitch_x, pitch_y = float(pitch_x), float(pitch_y)
-    except ValueError:
-        raise LayoutError(f"array {text!r} is not COLUMNSxROWS:PITCH_X:PITCH_Y") from None
-    if columns < 1 or rows < 1 or pitch_x <= 0 or pitch_y <= 0:
-        raise LayoutError(f"array {text!r} has no cells or no pitch")
-    return columns, rows, pitch_x, pitch_y
+    """COLUMNSxROWS"""
+    match = re.fullmatch(r"(\d+)x(\d+)", text.strip().lower())
+    if not match:
+        raise LayoutError(f"array {text!r} is not COLUMNSxROWS")
+    columns, rows = int(match.group(1)), int(match.group(2))
+    if columns < 1 or rows < 1:
+        raise LayoutError(f"array {text!r} has no cells")
+    return columns, rows
 
 
 def main(argv):
     if not argv:
-        print("usage: python3 -m sram16x16.layout_rules CELL.gds[@COLUMNSxROWS:PITCH_X:PITCH_Y] ...", file=sys.stderr)
+        print("usage: python3 -m sram16x16.layout_rules CELL.gds[@COLUMNSxROWS] ...", file=sys.stderr)
         return 2
 
     total_lu_b = 0
     total_wide = 0
     for item in argv:
-        path, _, array = item.partition("@")
+        path, tiled, array = item.partition("@")
         try:
-            name, dbu, lu_b, wide = check(path, parse_array(array) if array else None)
+            name, dbu, lu_b, wide = check(path, parse_array(array) if tiled else None)
         except LayoutError as error:
             print(f"error: {error}", file=sys.stderr)
             return 2

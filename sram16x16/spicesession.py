@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import tomllib
 
 # Whole words, so that a figure such as "errors = 0" is no failure
 FAILURE = re.compile(r"\berror\b|\baborted\b|timestep too small|singular matrix|no convergence", re.IGNORECASE)
@@ -22,8 +23,19 @@ def failure(lines):
     return None
 
 
-# Cells that are drawn: their runs outside signoff take signoff's extraction (make macro)
-DRAWN = ("bitcell", "sa", "trim")
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CONFIG = os.path.join(ROOT, "signoff", "sram16x16.toml")
+
+
+def drawn_cells(config=CONFIG):
+    """The cells that have a layout in the signoff configuration, in its order"""
+    with open(config, "rb") as handle:
+        cells = tomllib.load(handle).get("cell", [])
+    return tuple(cell["name"] for cell in cells if "layout" in cell)
+
+
+# Drawn cells: runs outside signoff take signoff's extraction, as make macro does
+DRAWN = drawn_cells()
 
 
 def leaf_netlist(build, cell):
@@ -94,3 +106,7 @@ class Session:
             self.process.stdin.flush()
             self.process.wait(timeout=60)
         self.log.close()
+
+
+if __name__ == "__main__":
+    print(" ".join(DRAWN))

@@ -8,11 +8,12 @@ import tomllib
 
 from sram16x16.column import ColumnTester
 from sram16x16.offset import find_offset
-from sram16x16.spicesession import write_spiceinit
+from sram16x16.spicesession import leaf_netlist, write_spiceinit
 from sram16x16.trim import rails
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LIMITS = os.path.join(ROOT, "signoff", "sram16x16.limits.toml")
+CELLS = ("sa", "trim", "doutlat")
 WINDOW = 0.080
 ITERATIONS = 10
 
@@ -41,7 +42,7 @@ def sweep(name, output, netlists=None):
         f".param vdd={corner['vdd']}",
     ])
     if not netlists:
-        netlists = [os.path.join(ROOT, "build", "xschem", f"{cell}.spice") for cell in ("sa", "trim", "doutlat")]
+        netlists = [leaf_netlist(os.path.join(ROOT, "build"), cell) for cell in CELLS]
     includes = "\n".join(f".include {os.path.abspath(path)}" for path in netlists)
     tester = ColumnTester(folder, header, includes, corner["vdd"], environment=environment)
 
@@ -123,7 +124,8 @@ def main(argv=None):
     one = commands.add_parser("sweep")
     one.add_argument("corner")
     one.add_argument("output")
-    one.add_argument("netlists", nargs="*", help="cell netlists, the schematics of sa, trim and doutlat if none")
+    one.add_argument("netlists", nargs="*",
+                     help="cell netlists, by default sa, trim and doutlat from the build, drawn cells as extracted")
     many = commands.add_parser("table")
     many.add_argument("output")
     many.add_argument("sweeps", nargs="+")

@@ -43,6 +43,13 @@ def build(tmp_path, top=TOP, leaf=LEAF, kit=""):
     return code, out.read_text() if out.exists() else ""
 
 
+def built_devices(tmp_path, model, prefix, **netlists):
+    """The flat netlist's lines that place model under the instance prefix"""
+    code, text = build(tmp_path, **netlists)
+    assert code == 0
+    return [line for line in text.splitlines() if model in line and line.lower().startswith(prefix)]
+
+
 def test_nets_take_the_flat_names(tmp_path):
     print("inner nets of instances are named instance_net")
     code, text = build(tmp_path)
@@ -66,16 +73,14 @@ def test_shorted_dummy_is_left_out(tmp_path):
 
 def test_copies_merge_with_drain_and_source_swapped(tmp_path):
     print("X0 and X1 are one device written both ways: one line with m=2")
-    code, text = build(tmp_path)
-    nmos = [line for line in text.splitlines() if "sg13_lv_nmos" in line and line.lower().startswith("xxinv")]
+    nmos = built_devices(tmp_path, "sg13_lv_nmos", "xxinv")
     assert len(nmos) == 1
     assert nmos[0].endswith("m=2")
 
 
 def test_multiplier_adds_up(tmp_path):
     print("a device with m=2 stays m=2, with its continuation line joined")
-    code, text = build(tmp_path)
-    pmos = [line for line in text.splitlines() if "sg13_lv_pmos" in line and line.lower().startswith("xxbuf")]
+    pmos = built_devices(tmp_path, "sg13_lv_pmos", "xxbuf")
     assert len(pmos) == 1
     assert pmos[0].endswith("m=2")
 
@@ -83,17 +88,14 @@ def test_multiplier_adds_up(tmp_path):
 def test_unequal_sizes_do_not_merge(tmp_path):
     leaf = LEAF.replace("X1 VSS IN OUT VSS sg13_lv_nmos ad=2p as=1p pd=4u ps=3u w=0.5u",
                         "X1 VSS IN OUT VSS sg13_lv_nmos ad=2p as=1p pd=4u ps=3u w=0.6u")
-    code, text = build(tmp_path, leaf=leaf)
-    nmos = [line for line in text.splitlines() if "sg13_lv_nmos" in line and line.lower().startswith("xxinv")]
-    assert len(nmos) == 2
+    assert len(built_devices(tmp_path, "sg13_lv_nmos", "xxinv", leaf=leaf)) == 2
 
 
 def test_kit_standard_cell_is_flattened(tmp_path):
     top = TOP.replace("xbuf MID Y VDD VSS leaf", "xbuf Y MID VDD VSS sg13g2_inv_1")
     kit = ".subckt sg13g2_inv_1 Y A VDD VSS\nXN0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u\n.ends\n"
-    code, text = build(tmp_path, top=top, kit=kit)
-    assert code == 0
-    lines = [line.lower().split() for line in text.splitlines() if line.lower().startswith("xxbuf_xn0")]
+    found = built_devices(tmp_path, "sg13_lv_nmos", "xxbuf_xn0", top=top, kit=kit)
+    lines = [line.lower().split() for line in found]
     assert len(lines) == 1
     assert sorted([lines[0][1], lines[0][3]]) == ["vss", "y"]
     assert lines[0][2] == "mid" and lines[0][5] == "sg13_lv_nmos"

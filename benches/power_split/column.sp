@@ -53,11 +53,11 @@ cwl15 WL15 0 {c_wordline + 15 * c_wl_cell}
 cwlb15 WLB15 0 {c_wordline + 15 * c_wlb_cell}
 
 * the 15 other columns on the column nets, with the nets' wire
-cpre PRE_N 0 {15 * (c_pre_lo + (c_pre_hi - c_pre_lo) * supply_pos) + c_column_net}
-ceq EQ_N 0 {15 * (c_eq_lo + (c_eq_hi - c_eq_lo) * supply_pos) + c_column_net}
-cwde WDE 0 {15 * (c_wde_lo + (c_wde_hi - c_wde_lo) * supply_pos) + c_column_net}
-csae SAE 0 {15 * (c_sae_lo + (c_sae_hi - c_sae_lo) * supply_pos) + c_column_net}
-cdck DCK 0 {15 * (c_dck_lo + (c_dck_hi - c_dck_lo) * supply_pos) + c_column_net}
+cpre PRE_N 0 {15 * c_pre_column + c_column_net}
+ceq EQ_N 0 {15 * c_eq_column + c_column_net}
+cwde WDE 0 {15 * c_wde_column + c_column_net}
+csae SAE 0 {15 * c_sae_column + c_column_net}
+cdck DCK 0 {15 * c_dck_column + c_column_net}
 
 * column 0, each block on a supply of its own, trim at code 8
 vrails VRAIL 0 {vdd}
