@@ -228,17 +228,18 @@ as = ad = W x 0.34 um and ps = pd = 2 (W + 0.34 um), ``sg13g2_moslv_mod.lib``).
      - Limit
      - Run
    * - Write and read back at 0.9 V, 50 MHz
-     - 0 errors at tt (drawn cells extracted); at ss and ff on the schematic before the drawing
+     - 0 errors at tt and at ff, 1.32 V, 0 C; ss, 1.32 V, 0 C; ff, 0.9 V, 85 C; ss, 0.9 V, 85 C (drawn cells
+       extracted)
      - 0 errors
-     - ``make readwrite``, ``make readwrite-corners``
+     - ``make readwrite``; ``signoff sim signoff/sram16x16.toml readwrite`` at those crossings
    * - March X, 16 words, 50 MHz (drawn cells extracted)
      - 0 errors at all five corners, 0.9 and 1.32 V
      - 0 errors
      - CI (``make test``)
    * - Write time (CLK rise to both storage nodes past VDD/2), 0.9 V
-     - 3.27 ns tt; 4.502 ns at ss, 85 C (timing bench), 2 ps over
+     - 3.27 ns tt; 4.22 ns at ss, 85 C (drawn cells extracted)
      - 4.5 ns
-     - ``make readwrite``; ``signoff sim signoff/sram16x16.toml timing --corner ss --at temp=85``
+     - ``make readwrite``; ``signoff sim signoff/sram16x16.toml readwrite --corner ss --at temp=85``
    * - \|BL - BLB\| when WLEN rises after a read of the inverse word
      - 0.063 mV (ss, 0.9 V) worst in March X at every corner (drawn cells extracted); 0.32 mV (ff, 0.9 V) in
        readwrite on the schematic
@@ -278,7 +279,7 @@ as = ad = W x 0.34 um and ps = pd = 2 (W + 0.34 um), ``sg13g2_moslv_mod.lib``).
      - +/-27 mV
      - ``make sense-steps``
    * - Decode delay (CLK rise to WLEN)
-     - 1.006 (ff, 1.32 V, 0 C) to 3.23 ns (ss, 0.9 V, 85 C)
+     - 1.03 (ff, 1.32 V, 0 C) to 3.27 ns (ss, 0.9 V, 85 C)
      - at least 1 ns
      - ``signoff sim signoff/sram16x16.toml timing`` at those crossings
    * - Sense amplifier input-referred noise (``.noise`` estimate)

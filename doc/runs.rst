@@ -274,16 +274,112 @@ bench at the two closest crossings gave:
      - 2.64
      - 1.90
 
-The decode delay now meets the project's 1.0 ns line at ff, 1.32 V, 0 C, but the write time at ss, 0.9 V,
-85 C is 2 ps over its 4.5 ns budget and SAE ends 0.05 ns inside its 9 ns line there. The drawn word line
-carries 1.64 fF a cell against 0.39 fF of gate alone, and the larger stage that ends SAE loads the delayed
-clock. The case stays in ``signoff/pending``.
+The decode delay met the project's 1.0 ns line at ff, 1.32 V, 0 C, but the write time at ss, 0.9 V, 85 C
+was 2 ps over its 4.5 ns budget, because the write drivers started after the word line
+(``doc/failures.rst``, Write time over budget at ss, 0.9 V, 85 C). With PRE_N enabling the drivers, the
+delay chain's second PMOS at 1.0 um and the stage that ends SAE widened, ``make periphery-crossings``'s
+timing bench (``signoff sim signoff/sram16x16.toml timing --corner ss,ff --at vdd=0.9,1.32 --at temp=0,85``,
+bitcell, sa and trim extracted) met every row at all eight crossings:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Decode delay (ns)
+     - Write time (ns)
+     - Decision before precharge (ns)
+     - SAE end (ns)
+     - Split-read SAE end (ns)
+   * - ss, 0.9 V, 0 C
+     - 2.88
+     - 3.90
+     - 0.80
+     - 7.64
+     - 5.09
+   * - ss, 0.9 V, 85 C
+     - 3.27
+     - 4.18
+     - 1.89
+     - 8.53
+     - 5.79
+   * - ss, 1.32 V, 0 C
+     - 1.32
+     - 1.64
+     - 0.62
+     - 3.25
+     - 2.30
+   * - ss, 1.32 V, 85 C
+     - 1.64
+     - 1.97
+     - 1.07
+     - 4.01
+     - 2.88
+   * - ff, 0.9 V, 0 C
+     - 1.78
+     - 2.28
+     - 0.71
+     - 4.61
+     - 3.17
+   * - ff, 0.9 V, 85 C
+     - 2.08
+     - 2.55
+     - 1.34
+     - 5.33
+     - 3.75
+   * - ff, 1.32 V, 0 C
+     - 1.03
+     - 1.24
+     - 0.57
+     - 2.53
+     - 1.82
+   * - ff, 1.32 V, 85 C
+     - 1.28
+     - 1.50
+     - 0.93
+     - 3.14
+     - 2.29
+
+The closest figures are the decode delay at ff, 1.32 V, 0 C (3% above 1.0 ns), SAE's end at ss, 0.9 V, 85 C
+(0.47 ns inside 9 ns) and the write time there (0.32 ns inside 4.5 ns). The same bench at the five corners
+and both supplies (``signoff sim signoff/sram16x16.toml timing``) met every row, with a decode delay of at
+least 1.16 ns (fs, 1.32 V) and a decision at least 0.55 ns ahead of precharge.
 
 ``make block-crossings`` runs the short benches of precharge, wdrv and predec at the same eight crossings
-(schematic, design of the timing rework): precharge restores a bitline in 0.37 to 1.14 ns (worst at ss, 0.9 V,
-0 C) and leaves at most 0.05 mV on the rail 5 ns after PRE_N falls; the write driver drives a bitline in 0.18
-to 0.72 ns, writes a cell in 0.19 to 0.82 ns, and its latch holds D through a change of D at every crossing;
-the predecoder takes 0.15 to 0.52 ns with no wrong output. No block broke at a crossing.
+(bit cell extracted, the others schematic): precharge restores a bitline in 0.37 to 1.18 ns (worst at ss,
+0.9 V, 0 C) and leaves at most 0.05 mV on the rail 5 ns after PRE_N falls; the write driver drives a bitline in
+0.18 to 0.73 ns, writes a cell in 0.20 to 0.86 ns, and its latch holds D through a change of D at every
+crossing; the predecoder takes 0.16 to 0.55 ns with no wrong output. No block broke at a crossing.
+
+The whole macro (``signoff sim signoff/sram16x16.toml readwrite --corner C --at vdd=V --at temp=T``, bitcell,
+sa and trim extracted) wrote and read back its four words with 0 errors at the four crossings of the
+specification's corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Errors
+     - Write time (ns)
+     - Bitline history (mV)
+   * - ff, 1.32 V, 0 C
+     - 0
+     - 1.26
+     - 0.041
+   * - ss, 1.32 V, 0 C
+     - 0
+     - 1.67
+     - 0.043
+   * - ff, 0.9 V, 85 C
+     - 0
+     - 2.58
+     - 0.024
+   * - ss, 0.9 V, 85 C
+     - 0
+     - 4.22
+     - 0.31
+
+The first cut gave 4.02 ns at ss, 0.9 V, 85 C on the schematic; with the drawn cells and the new timing the
+write there takes 4.22 ns, 0.28 ns inside the 4.5 ns budget.
 
 Step settings
 -------------
