@@ -237,7 +237,7 @@ as = ad = W x 0.34 um and ps = pd = 2 (W + 0.34 um), ``sg13g2_moslv_mod.lib``).
      - 0 errors
      - CI (``make test``)
    * - Write time (CLK rise to both storage nodes past VDD/2), 0.9 V
-     - 3.27 ns tt; 4.22 ns at ss, 85 C (drawn cells extracted)
+     - 3.05 ns tt; 4.22 ns at ss, 85 C (drawn cells extracted)
      - 4.5 ns
      - ``make readwrite``; ``signoff sim signoff/sram16x16.toml readwrite --corner ss --at temp=85``
    * - \|BL - BLB\| when WLEN rises after a read of the inverse word

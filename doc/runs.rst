@@ -793,7 +793,8 @@ schematic):
 
 - ``signoff sim signoff/sram16x16.toml readwrite --corner tt``: 0 errors, write time 3.27 ns (3.23 ns on the
   schematic), 2,367 timepoints; 8 CPU-minutes before identical fingers were merged, against 6.2 on the
-  schematic.
+  schematic. With PRE_N enabling the write drivers (``doc/failures.rst``), ``make readwrite`` gives PASS, every
+  word read back right, and a write time of 3.05 ns; its waveform is ``doc/img/readwrite.png``.
 - ``signoff sim signoff/sram16x16.toml march --corner ss --at vdd=0.9``: 0 errors, 33 CPU-minutes beside
   other runs (timing block before the SAE driver was resized).
 - ``signoff sim signoff/sram16x16.toml power --corner tt``: 99.5 uA at 1.2 V, 20 MHz, every bit read back
