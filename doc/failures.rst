@@ -283,8 +283,11 @@ Code 7 to 8 reversed at ss when the tail turns on
 Far trim steps over 8 mV at ss
    With the stronger KICK driver the steps far from the middle grew at ss, 0.9 V, 0 C: 8.44 mV from code 0 to
    1 and 8.13 mV from 2 to 3, against the plan's 8 mV gap budget (``make sense-steps``, ``doc/runs.rst``).
-   Within +/-20 mV of the middle every step is 7.19 mV or less. Not fixed yet: a driver between 1 and 2 um
-   fingers, or legs scaled for the first-stage gain far from balance, are the next things to try.
+   Within +/-20 mV of the middle every step is 7.19 mV or less. KICK driver fingers of 1.5 um made it worse
+   (8.75 mV from code 0 to 1 at ss, the middle at +6.4 mV and code 0 at +59.9 mV; ``trim_kick_monotonic``
+   4.55 mV), and 2.5 um fingers don't fit the cell's column (DRC and LVS fail). The far steps follow the first
+   stage's gain at +30 to +60 mV from balance, not the kick's edge, so the next step would be legs scaled for
+   that gain. The gap stays in ``signoff/pending`` with its figure.
 
 Decision after precharge with the drawn sense columns
    The drawn sa and trim load SAE with 22.1 to 24.4 fF a column against 8.2 to 10.7 fF on the schematic, most of
