@@ -266,10 +266,10 @@ as = ad = W x 0.34 um and ps = pd = 2 (W + 0.34 um), ``sg13g2_moslv_mod.lib``).
      - 30 uA
      - CI (``signoff sim signoff/sram16x16.toml power --corner tt``)
    * - Sense amplifier offset after trim (extracted sa and trim, tester's path)
-     - at most 3.11 mV, 40 samples at each corner; on the schematic before the drawing at most 2.52 mV, 4
-       samples at each of eight crossings
+     - at most 3.11 mV, 40 samples at each corner; at most 2.73 mV, 4 samples at each of eight crossings of
+       ss and ff with 0.9 and 1.32 V, 0 and 85 C
      - 4 mV
-     - CI (``make test``); ``make periphery-crossings``
+     - CI (``make test``); ``signoff sim signoff/sram16x16.toml trim`` at the crossings
    * - Trim LSB (extracted sa and trim)
      - 4.24 (sf) to 5.94 mV (ss)
      - at most 7 mV

@@ -215,7 +215,10 @@ Every row was met at all eight crossings:
 - trimmed offset at most 2.52 mV (ff, 1.32 V, 85 C) on 32 samples, raw offset up to 11.9 mV.
 
 The closest is the decode delay at ff, 1.32 V, 0 C, 3% above its limit. Those figures are of the first
-cut's timing block.
+cut's timing block. With the drawn sa and trim extracted and the final timing block, the trim bench at the
+same eight crossings (``signoff sim signoff/sram16x16.toml trim --corner ss,ff --at vdd=0.9,1.32 --at
+temp=0,85 --samples 4``) gave a trimmed offset of at most 2.73 mV (ss, 1.32 V, 0 C) on 32 samples, raw
+offsets up to 11.9 mV and a split ratio of at least 0.954.
 
 After the timing rework, the timing bench (ctrl, timing, one row and one column with its 16 cells, the other
 columns and rows as their measured gate loads) gave, on the schematic with the first cut's sense amplifier
