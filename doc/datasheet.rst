@@ -83,12 +83,12 @@ Cycle
      - same
    * - after the clock-to-output time
      - precharge and equalize off
-     - same
+     - same, and the write drivers pull BL to D and BLB to its complement
      - equalize off, precharge stays on
      - nothing moves
    * - after the decode delay (WLEN)
      - the word line rises (WL up, WLB down)
-     - same, and the write drivers pull BL to D and BLB to its complement
+     - same, on bitlines already driven
      - no word line
      -
    * - CLK falls

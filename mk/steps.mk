@@ -1,6 +1,7 @@
 # Step settings: readwrite's figures and CPU time for each variant of scripts/gen_benches.py
 
-STEP_VARIANTS = capped_1e-4 capped_1e-3 tmax250p_1e-3 tmax500p_1e-3 tmax500p_gear_1e-3 free_1e-4
+STEP_VARIANTS = capped_1e-4 capped_1e-3 tmax250p_1e-3 tmax500p_1e-3 tmax500p_gear_1e-3 free_1e-4 \
+	free_trtol1_1e-3 tmax200p_gear_1e-3 tmax150p_tol_1e-3 tmax200p_tol_1e-3
 STEP_RUNS = $(foreach variant,$(STEP_VARIANTS),build/steps/$(variant)_tt.done build/steps/$(variant)_ff.done)
 
 .PHONY: step-compare
