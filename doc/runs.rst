@@ -544,6 +544,131 @@ and reltol = 1e-3 (8,053 timepoints, 510 s) and 83.09 uA with gear and a largest
 timepoints, 351 s); its figure is held to a limit, so it keeps the capped setting. A March run still takes 28 to 34
 CPU-minutes on this design, above the aim of 25.
 
+With the drawn cells extracted (4,182 devices), ngspice's ``rusage all`` on readwrite at tt, 0.9 V with the
+step capped at 0.1 ns shows where the time goes: 328 of 358 s in loading the matrix, that is evaluating the
+devices (about 26 ms an iteration, 6 us a device), 13 s in factoring it, and 3.3 Newton iterations a
+timepoint over 3,815 timepoints. The cap, not the edges, sets most timepoints. ``make step-compare`` gained
+four variants (``scripts/gen_benches.py``, ``STEP_VARIANTS``); each was run once at tt, 0.9 V and at ff,
+1.32 V on the final design, one ngspice thread each, with two to seven other runs on the 8 cores:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Corner
+     - Errors
+     - Timepoints
+     - CPU (s)
+     - Write time (ns)
+     - Bitline history (mV)
+   * - capped_1e-3 (reference)
+     - tt, 0.9 V
+     - 0
+     - 3,815
+     - 368
+     - 3.046
+     - 0.0298
+   * - capped_1e-3 (reference)
+     - ff, 1.32 V
+     - 0
+     - 3,895
+     - 378
+     - 1.555
+     - 0.0352
+   * - free_trtol1_1e-3
+     - tt, 0.9 V
+     - 0
+     - 2,201
+     - 353
+     - 3.062
+     - 0.0298
+   * - free_trtol1_1e-3
+     - ff, 1.32 V
+     - 0
+     - 2,616
+     - 393
+     - 1.511
+     - 0.0355
+   * - tmax200p_gear_1e-3
+     - tt, 0.9 V
+     - 0
+     - 2,323
+     - 289
+     - 3.108
+     - 0.0297
+   * - tmax200p_gear_1e-3
+     - ff, 1.32 V
+     - 0
+     - 2,742
+     - 345
+     - 1.504
+     - 0.0366
+   * - tmax150p_tol_1e-3
+     - tt, 0.9 V
+     - 0
+     - 2,725
+     - 304
+     - 3.090
+     - 0.0298
+   * - tmax150p_tol_1e-3
+     - ff, 1.32 V
+     - 0
+     - 2,842
+     - 304
+     - 1.555
+     - 0.0377
+   * - tmax200p_tol_1e-3
+     - tt, 0.9 V
+     - 0
+     - 2,198
+     - 260
+     - 3.100
+     - 0.0293
+   * - tmax200p_tol_1e-3
+     - ff, 1.32 V
+     - 0
+     - 2,386
+     - 275
+     - 1.559
+     - 24.2
+
+The ``tol`` variants also set abstol = 1e-10 A and vntol = 10 uV, which took 5% of the iterations off the
+capped reference. With a largest step of 0.2 ns the trapezoidal rule rings on the bitlines at ff, 1.32 V
+(24.2 mV of history against 0.035), as it did at 0.25 ns before; at 0.15 ns the figures stay within 1.5% of the
+reference (write time) and 0.003 mV (history) for 17 to 20% less CPU. Gear at 0.2 ns saved less at ff, 1.32 V
+(9%) and is the method that stopped March X before. March X and reset therefore run with the trapezoidal rule,
+reltol = 1e-3, abstol = 1e-10, vntol = 1e-5 and a largest step of 0.15 ns. March X so set, three runs at once
+with up to five other runs beside them (``signoff sim signoff/sram16x16.toml march --corner C --at vdd=V``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Errors
+     - Timepoints
+     - CPU (min)
+     - Bitline history (mV)
+   * - fs, 0.9 V
+     - 0
+     - 16,081
+     - 26.3
+     - 0.031
+   * - ff, 1.32 V
+     - 0
+     - 16,867
+     - 27.4
+     - 0.041
+   * - sf, 1.32 V
+     - 0
+     - 16,733
+     - 28.4
+     - 0.054
+
+That is 27% fewer timepoints than the capped setting (22,500 to 23,100 in the last CI) but only about 17% less
+CPU, and a March run still takes 26 to 28 CPU-minutes, above the aim of 25. Evaluating the 4,182 devices at
+every Newton iteration sets that time, and no step setting tried here takes it below 25 minutes without
+losing the bitline figure at ff, 1.32 V.
+
 Whole macro
 -----------
 
