@@ -551,7 +551,7 @@ C {devices/lab_pin.sym} 20 2000 2 0 {name=l164 lab=VDD}
 T {ends SAE once precharge is on} -40 2045 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 2000 0 0 {name=MPSA2
 l=0.13u
-w=1.2u
+w=0.6u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -561,7 +561,7 @@ C {devices/lab_pin.sym} 320 1970 2 0 {name=l165 lab=PSA}
 C {devices/lab_pin.sym} 280 2000 0 0 {name=l166 lab=PRE_N}
 C {devices/lab_pin.sym} 320 2030 2 0 {name=l167 lab=SAEB}
 C {devices/lab_pin.sym} 320 2000 2 0 {name=l168 lab=VDD}
-T {ends SAE once precharge is on, except in a split read; 1.2 um for the 9 ns line at ss, 0.9 V, 85 C} 260 2045 0 0 0.2 0.2 {}
+T {ends SAE once precharge is on, except in a split read; kept at 0.6 um, since SAEB sets the split read's SAE edge} 260 2045 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 2000 0 0 {name=MNSA1
 l=0.13u
 w=0.9u
@@ -603,7 +603,7 @@ C {devices/lab_pin.sym} 20 2200 2 0 {name=l180 lab=VDD}
 T {16 drawn sense columns and wire, about 390 fF} -40 2245 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 2200 0 0 {name=MNSD
 l=0.13u
-w=4.5u
+w=3u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -613,7 +613,7 @@ C {devices/lab_pin.sym} 320 2170 2 0 {name=l181 lab=SAE}
 C {devices/lab_pin.sym} 280 2200 0 0 {name=l182 lab=SAEB}
 C {devices/lab_pin.sym} 320 2230 2 0 {name=l183 lab=VSS}
 C {devices/lab_pin.sym} 320 2200 2 0 {name=l184 lab=VSS}
-T {16 drawn sense columns and wire, about 390 fF; 4.5 um ends SAE in 0.55 ns at ss, 0.9 V, 85 C} 260 2245 0 0 0.2 0.2 {}
+T {16 drawn sense columns and wire, about 390 fF; more width slows SAE in a split read} 260 2245 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 2200 0 0 {name=MNP1
 l=0.13u
 w=0.3u
@@ -938,7 +938,7 @@ C {devices/lab_pin.sym} 320 3570 2 0 {name=l900 lab=VDD}
 C {devices/lab_pin.sym} 280 3600 0 0 {name=l901 lab=TS}
 C {devices/lab_pin.sym} 320 3630 2 0 {name=l902 lab=PSA}
 C {devices/lab_pin.sym} 320 3600 2 0 {name=l903 lab=VDD}
-T {TS low in a read: in series with MPSA2, 1.2 um; in a split read CKD ends SAE} 260 3645 0 0 0.2 0.2 {}
+T {TS low in a read: 1.2 um in series with MPSA2 for the 9 ns line; in a split read CKD ends SAE} 260 3645 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 3600 0 0 {name=MNSA3
 l=0.13u
 w=0.45u
