@@ -305,6 +305,25 @@ Write time over budget at ss, 0.9 V, 85 C
    in place of that stage, so they drive the bitlines as soon as precharge is off and the bitline is down
    before the word line rises (WDE at 2.08 ns). The stage lost two gates of load, which shortened the decode
    delay to 0.97 ns at ff, 1.32 V, 0 C, so its PMOS grew from 0.88 to 1.0 um long (1.03 ns). The pull-up that
-   ends SAE (MPSA2, MPSA3) grew to 1.2 um and the SAE driver's NMOS to 4.5 um. At the eight crossings the
-   write time is now at most 4.18 ns and SAE ends at most 8.53 ns after CLK fall (ss, 0.9 V, 85 C)
+   ends SAE in a read (MPSA3, in series with MPSA2) grew to 1.2 um. At the eight crossings the write time is
+   now at most 4.18 ns and SAE ends at most 8.88 ns after CLK fall (ss, 0.9 V, 85 C)
    (``doc/runs.rst``, Periphery at the crossings).
+
+Split reads undecided after the SAE stage was widened
+   A first repair also widened MPSA2 to 1.2 um and the SAE driver's NMOS to 4.5 um, which ended SAE 0.4 ns
+   earlier in a read. Both load SAEB, which in a split read falls through the minimum-width device on the
+   delayed clock, so the split read's SAE rose 0.25 ns later and ended 0.3 ns earlier, and the amplifier had
+   1.86 ns in place of 2.44 ns to decide from a small split at ss. In CI 4 of 200 trim samples failed (ss
+   samples 23 and 26, fs samples 3 and 9: reads that voted 1 at -4 mV and 0 at +4 mV, or no code in range),
+   and ``trim_fixed_code`` rose to 13.6 mV. MPSA2 went back to 0.6 um and the driver's NMOS to 3 um, which
+   gives the split read its former edges within 13 ps, and those samples trim to 0.1 to 1.5 mV again. The
+   timing bench has no row on the time from the tail's turn-on to the end of SAE in a split read.
+
+Far codes without their kick at ss
+   On ss sample 23 the trim bench finds code 0 at -0.83 mV while codes 7 and 8 sit at -1.47 and -6.19 mV,
+   so code 0, which should move the offset by about +50 mV, moves it by less than 1 mV: at ss the kick of
+   all four legs (23 units on KICK) can arrive after that sample's amplifier has decided. The production
+   procedure then picks code 0, which is right on the split read, but a normal read's faster SAE edge may
+   restore the kick and leave that die about 50 mV off. Not fixed: it needs the kick's arrival against the
+   tail held for every code over mismatch, and a check of the code found on the split read in a normal
+   read.
