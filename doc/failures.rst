@@ -321,9 +321,9 @@ Split reads undecided after the SAE stage was widened
 
 Far codes without their kick at ss
    On ss sample 23 the trim bench finds code 0 at -0.83 mV while codes 7 and 8 sit at -1.47 and -6.19 mV,
-   so code 0, which should move the offset by about +50 mV, moves it by less than 1 mV: at ss the kick of
-   all four legs (23 units on KICK) can arrive after that sample's amplifier has decided. The production
-   procedure then picks code 0, which is right on the split read, but a normal read's faster SAE edge may
-   restore the kick and leave that die about 50 mV off. Not fixed: it needs the kick's arrival against the
+   although code 0 sits at +54.1 mV without mismatch (``make sense-steps``). The likely cause, not yet shown
+   by a waveform, is that at ss the kick of all four legs (23 units on KICK) arrives after that sample's
+   amplifier has decided. The production procedure then picks code 0, which is right on the split read, but
+   a normal read's faster SAE edge may restore the kick and leave that die about 50 mV off. Not fixed: it needs the kick's arrival against the
    tail held for every code over mismatch, and a check of the code found on the split read in a normal
    read.
