@@ -280,9 +280,9 @@ bench at the two closest crossings gave:
 The decode delay met the project's 1.0 ns line at ff, 1.32 V, 0 C, but the write time at ss, 0.9 V, 85 C
 was 2 ps over its 4.5 ns budget, because the write drivers started after the word line
 (``doc/failures.rst``, Write time over budget at ss, 0.9 V, 85 C). With PRE_N enabling the drivers, the
-delay chain's second PMOS at 1.0 um and the stage that ends SAE widened, ``make periphery-crossings``'s
-timing bench (``signoff sim signoff/sram16x16.toml timing --corner ss,ff --at vdd=0.9,1.32 --at temp=0,85``,
-bitcell, sa and trim extracted) met every row at all eight crossings:
+delay chain's second PMOS at 1.0 um and the read's SAE pull-up (MPSA3) at 1.2 um, ``make
+periphery-crossings``'s timing bench (``signoff sim signoff/sram16x16.toml timing --corner ss,ff --at
+vdd=0.9,1.32 --at temp=0,85``, bitcell, sa and trim extracted) met every row at all eight crossings:
 
 .. list-table::
    :header-rows: 1
@@ -296,56 +296,56 @@ bitcell, sa and trim extracted) met every row at all eight crossings:
    * - ss, 0.9 V, 0 C
      - 2.88
      - 3.90
-     - 0.80
-     - 7.64
-     - 5.09
+     - 0.85
+     - 8.01
+     - 5.39
    * - ss, 0.9 V, 85 C
      - 3.27
      - 4.18
-     - 1.89
-     - 8.53
-     - 5.79
+     - 1.94
+     - 8.88
+     - 6.06
    * - ss, 1.32 V, 0 C
      - 1.32
      - 1.64
-     - 0.62
-     - 3.25
-     - 2.30
+     - 0.63
+     - 3.39
+     - 2.42
    * - ss, 1.32 V, 85 C
      - 1.64
      - 1.97
-     - 1.07
-     - 4.01
-     - 2.88
+     - 1.08
+     - 4.17
+     - 3.00
    * - ff, 0.9 V, 0 C
      - 1.78
      - 2.28
-     - 0.71
-     - 4.61
-     - 3.17
+     - 0.74
+     - 4.81
+     - 3.33
    * - ff, 0.9 V, 85 C
      - 2.08
      - 2.55
-     - 1.34
-     - 5.33
-     - 3.75
+     - 1.37
+     - 5.54
+     - 3.90
    * - ff, 1.32 V, 0 C
      - 1.03
      - 1.24
-     - 0.57
-     - 2.53
-     - 1.82
+     - 0.58
+     - 2.63
+     - 1.90
    * - ff, 1.32 V, 85 C
      - 1.28
      - 1.50
-     - 0.93
-     - 3.14
-     - 2.29
+     - 0.94
+     - 3.25
+     - 2.38
 
 The closest figures are the decode delay at ff, 1.32 V, 0 C (3% above 1.0 ns), SAE's end at ss, 0.9 V, 85 C
-(0.47 ns inside 9 ns) and the write time there (0.32 ns inside 4.5 ns). The same bench at the five corners
-and both supplies (``signoff sim signoff/sram16x16.toml timing``) met every row, with a decode delay of at
-least 1.16 ns (fs, 1.32 V) and a decision at least 0.55 ns ahead of precharge.
+(0.12 ns inside 9 ns) and the write time there (0.32 ns inside 4.5 ns). A wider SAE pull-up and driver
+ended SAE at 8.53 ns there but slowed the split read's SAE edges and broke trim samples
+(``doc/failures.rst``), so they were not kept.
 
 ``make block-crossings`` runs the short benches of precharge, wdrv and predec at the same eight crossings
 (bit cell extracted, the others schematic): precharge restores a bitline in 0.37 to 1.18 ns (worst at ss,
