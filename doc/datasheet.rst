@@ -125,7 +125,7 @@ at +/-4 mV, votes three reads where a read comes out backwards, and ranks the ca
 of eight levels, so that read noise neither stops a good die nor picks a worse code. It runs from a tester's
 script as ``python3 -m sram16x16.trim --vdd 1.2``, which writes one request line a read on stdout and takes Q
 back on stdin; ``--help`` gives the protocol. The code found is held for life. On the extracted sa and trim a
-code found at 1.2 V and 25 C leaves up to 6.11 mV at ff, 1.32 V, 85 C, over the 4 mV limit, on 4 of 20 samples
+code found at 1.2 V and 25 C leaves up to 6.08 mV at ff, 1.32 V, 85 C, over the 4 mV limit, on 5 of 20 samples
 (row ``trim_fixed_code`` in CI, unmet).
 
 Operating conditions
@@ -241,7 +241,7 @@ as = ad = W x 0.34 um and ps = pd = 2 (W + 0.34 um), ``sg13g2_moslv_mod.lib``).
      - 4.5 ns
      - ``make readwrite``; ``signoff sim signoff/sram16x16.toml readwrite --corner ss --at temp=85``
    * - \|BL - BLB\| when WLEN rises after a read of the inverse word
-     - 0.063 mV (ss, 0.9 V) worst in March X at every corner (drawn cells extracted); 0.32 mV (ff, 0.9 V) in
+     - 0.117 mV (tt, 1.32 V) worst in March X at every corner (drawn cells extracted); 0.32 mV (ff, 0.9 V) in
        readwrite on the schematic
      - 10 mV
      - CI; ``make readwrite-corners``
@@ -266,7 +266,7 @@ as = ad = W x 0.34 um and ps = pd = 2 (W + 0.34 um), ``sg13g2_moslv_mod.lib``).
      - 30 uA
      - CI (``signoff sim signoff/sram16x16.toml power --corner tt``)
    * - Sense amplifier offset after trim (extracted sa and trim, tester's path)
-     - at most 3.11 mV, 40 samples at each corner; at most 2.73 mV, 4 samples at each of eight crossings of
+     - at most 3.02 mV, 40 samples at each corner; at most 2.73 mV, 4 samples at each of eight crossings of
        ss and ff with 0.9 and 1.32 V, 0 and 85 C
      - 4 mV
      - CI (``make test``); ``signoff sim signoff/sram16x16.toml trim`` at the crossings

@@ -198,7 +198,7 @@ waveforms, and parts of it were run again apart from the project. Its findings a
        to converge at two corners of March X, and the trapezoidal rule rings on the bitlines above a 0.15 ns
        step at ff, 1.32 V, so March X and reset run the trapezoidal rule with a 0.15 ns largest step and
        looser absolute tolerances. A March run still takes 26 to 28 CPU-minutes, above the aim of 25,
-       because evaluating the 4,182 devices sets it.
+       because evaluating the 4,182 devices sets it, and CI took 63 minutes on 8 cores, above the aim of 60.
      - ``make step-compare``; CI's time in the README.
    * - S7
      - One code a die: a code found at one supply was not held over supply and temperature.
@@ -206,7 +206,7 @@ waveforms, and parts of it were run again apart from the project. Its findings a
      - The ``trim_fixed`` bench finds each sample's code at 1.2 V and 25 C with the production procedure and
        holds it at 0.9 and 1.32 V and at 0 and 85 C.
      - Row ``trim_fixed_code`` at every process corner, 4 samples each; ``make trim-fixed`` with 10. Unmet:
-       6.11 mV at ff, 1.32 V, 85 C in CI (extracted sa and trim), listed in ``signoff/pending``.
+       6.08 mV at ff, 1.32 V, 85 C in CI (extracted sa and trim), listed in ``signoff/pending``.
    * - S8
      - ``make readwrite`` gave no plain verdict and no waveform, the trim's command-line entries accepted
        anything, and the documents named a make target that did not exist.

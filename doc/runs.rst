@@ -935,14 +935,18 @@ schematic):
 CI
 --
 
-The last CI run (``.ci/run`` on a clean clone with an empty HOME, 8 cores, commit ef88b02, bitcell, sa and trim
-extracted) took 73 minutes and ended SIGNOFF PASS for bitcell, sa and trim and SIGNOFF OPEN for sram16x16, where
-only rows on the pending list failed. March X ran 22,500 to 23,100 timepoints with 0 errors at all ten points.
-``sa_offset_trimmed`` was at most 3.11 mV on 40 samples at each corner (ss sample 38), with raw offsets up to
-24.1 mV and a split ratio of at least 0.953. ``readwrite`` wrote in 3.27 ns at tt, 0.9 V, the bitline history
-was at most 0.063 mV, standby drew 0.643 uA, the sense amplifier and trim added at most 8.45 fF to a bitline,
-and every timing row was met (decode delay at least 1.14 ns, decision 0.56 ns ahead of precharge, SAE ending
-at most 8.09 ns after CLK fall). ``trim_fixed_code`` held the code within 4 mV on 16 of 20 samples and reached
-6.11 mV at ff (1.32 V, 85 C), 5.48 mV at fs and 5.36 mV at ss (0.9 V, 0 C); ``supply_current`` gave
-100.5 uA. Both are listed in ``signoff/pending``, as is ``model_access_time``. The write stretch row at 0.8 V
+The last CI run (``.ci/run`` on a clean clone with an empty HOME, 8 cores, commit d572b44, bitcell, sa and trim
+extracted) took 63 minutes and ended SIGNOFF PASS for bitcell, sa and trim and SIGNOFF OPEN for sram16x16, where
+only rows on the pending list failed. March X ran 16,081 to 16,933 timepoints with 0 errors at all ten points,
+26 to 30 minutes each with seven other runs beside it; the ten runs took two rounds of the 8 cores, and the
+trim bench's 200 samples (about 45 s each) and the project's rows filled the rest, so CI missed its aim of
+60 minutes. ``sa_offset_trimmed`` was at most 3.02 mV on 40 samples at each corner (ss sample 38), with raw
+offsets up to 24.1 mV and a split ratio of at least 0.955. ``readwrite`` wrote in 3.05 ns at tt, 0.9 V, the
+bitline history in March X was at most 0.117 mV (tt, 1.32 V), standby drew 0.643 uA, the sense amplifier and
+trim added at most 8.45 fF to a bitline, and every timing row was met (decode delay at least 1.16 ns, decision
+0.57 ns ahead of precharge, SAE ending at most 8.01 ns after CLK fall). ``trim_fixed_code`` held the code within
+4 mV on 15 of 20 samples and reached 6.08 mV at ff (1.32 V, 85 C), 5.80 mV at ss (0.9 V, 85 C), 5.48 mV at ss
+and fs and 4.11 mV at ss; ``supply_current`` gave 100.5 uA. Both are listed in ``signoff/pending``, as is
+``model_access_time``. The run before it (commit 440c86c, SAE stage widened) took 65 minutes and failed 4 of
+200 trim samples (``doc/failures.rst``, Split reads undecided after the SAE stage was widened). The write stretch row at 0.8 V
 missed (sigma over mean 0.2096 at ss, a mu/sigma of 4.77) and gates nothing.
