@@ -237,7 +237,7 @@ as = ad = W x 0.34 um and ps = pd = 2 (W + 0.34 um), ``sg13g2_moslv_mod.lib``).
      - 0 errors
      - CI (``make test``)
    * - Write time (CLK rise to both storage nodes past VDD/2), 0.9 V
-     - 3.05 ns tt; 4.22 ns at ss, 85 C (drawn cells extracted)
+     - 3.05 ns tt; 4.21 ns at ss, 85 C (drawn cells extracted)
      - 4.5 ns
      - ``make readwrite``; ``signoff sim signoff/sram16x16.toml readwrite --corner ss --at temp=85``
    * - \|BL - BLB\| when WLEN rises after a read of the inverse word
@@ -266,7 +266,7 @@ as = ad = W x 0.34 um and ps = pd = 2 (W + 0.34 um), ``sg13g2_moslv_mod.lib``).
      - 30 uA
      - CI (``signoff sim signoff/sram16x16.toml power --corner tt``)
    * - Sense amplifier offset after trim (extracted sa and trim, tester's path)
-     - at most 3.02 mV, 40 samples at each corner; at most 2.73 mV, 4 samples at each of eight crossings of
+     - at most 3.02 mV, 40 samples at each corner; at most 2.98 mV, 4 samples at each of eight crossings of
        ss and ff with 0.9 and 1.32 V, 0 and 85 C
      - 4 mV
      - CI (``make test``); ``signoff sim signoff/sram16x16.toml trim`` at the crossings

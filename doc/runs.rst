@@ -217,8 +217,8 @@ Every row was met at all eight crossings:
 The closest is the decode delay at ff, 1.32 V, 0 C, 3% above its limit. Those figures are of the first
 cut's timing block. With the drawn sa and trim extracted and the final timing block, the trim bench at the
 same eight crossings (``signoff sim signoff/sram16x16.toml trim --corner ss,ff --at vdd=0.9,1.32 --at
-temp=0,85 --samples 4``) gave a trimmed offset of at most 2.73 mV (ss, 1.32 V, 0 C) on 32 samples, raw
-offsets up to 11.9 mV and a split ratio of at least 0.954.
+temp=0,85 --samples 4``) gave a trimmed offset of at most 2.98 mV (ss, 1.32 V, 0 C) on 32 samples, raw
+offsets up to 10.1 mV and a split ratio of at least 0.956.
 
 After the timing rework, the timing bench (ctrl, timing, one row and one column with its 16 cells, the other
 columns and rows as their measured gate loads) gave, on the schematic with the first cut's sense amplifier
@@ -366,7 +366,7 @@ specification's corners:
      - Bitline history (mV)
    * - ff, 1.32 V, 0 C
      - 0
-     - 1.26
+     - 1.27
      - 0.041
    * - ss, 1.32 V, 0 C
      - 0
@@ -375,14 +375,17 @@ specification's corners:
    * - ff, 0.9 V, 85 C
      - 0
      - 2.58
-     - 0.024
+     - 0.025
    * - ss, 0.9 V, 85 C
      - 0
-     - 4.22
-     - 0.31
+     - 4.21
+     - 3.67
 
 The first cut gave 4.02 ns at ss, 0.9 V, 85 C on the schematic; with the drawn cells and the new timing the
-write there takes 4.22 ns, 0.28 ns inside the 4.5 ns budget.
+write there takes 4.21 ns, 0.29 ns inside the 4.5 ns budget. The bitline history there, 3.67 mV against
+10 mV, is the largest of any run: SAE ends 8.88 ns after CLK fall, 1.1 ns before the next rise, so precharge
+has the least time to restore the bitlines after the amplifier lets go of them. With the wider SAE stage
+that was not kept (SAE ending at 8.53 ns) the same run gave 0.31 mV.
 
 Step settings
 -------------
@@ -922,7 +925,8 @@ schematic):
 - ``signoff sim signoff/sram16x16.toml readwrite --corner tt``: 0 errors, write time 3.27 ns (3.23 ns on the
   schematic), 2,367 timepoints; 8 CPU-minutes before identical fingers were merged, against 6.2 on the
   schematic. With PRE_N enabling the write drivers (``doc/failures.rst``), ``make readwrite`` gives PASS, every
-  word read back right, and a write time of 3.05 ns; its waveform is ``doc/img/readwrite.png``.
+  word read back right, and a write time of 3.05 ns (final timing block); its waveform is
+  ``doc/img/readwrite.png``.
 - ``signoff sim signoff/sram16x16.toml march --corner ss --at vdd=0.9``: 0 errors, 33 CPU-minutes beside
   other runs (timing block before the SAE driver was resized).
 - ``signoff sim signoff/sram16x16.toml power --corner tt``: 99.5 uA at 1.2 V, 20 MHz, every bit read back

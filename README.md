@@ -39,7 +39,7 @@ Each figure names the run that made it; `doc/runs.rst` has the details.
 | March X, 16 words at 50 MHz (`march_x`), drawn cells extracted | 0 errors, every corner, 0.9 and 1.32 V | 0 errors at all five corners, 0.9 and 1.32 V | CI (`make test`) |
 | Reset during a write and a read, unaddressed words read back (`reset_during_access`) | 0 errors | 0 at tt, ss and ff | CI (`make test`) |
 | One trim code held over 0.9 to 1.32 V and 0 to 85 C (`trim_fixed_code`, project row), extracted sa and trim | 4 mV | **6.08 mV (ff), unmet**; 5 of 20 samples above 4 mV (pending) | CI (`make test`) |
-| Write time, CLK rise to both storage nodes past VDD/2, drawn cells extracted | 4.5 ns | 3.05 ns tt, 0.9 V; 4.22 ns at ss, 0.9 V, 85 C, the slowest crossing | `make readwrite`; `signoff sim signoff/sram16x16.toml readwrite --corner ss --at temp=85` |
+| Write time, CLK rise to both storage nodes past VDD/2, drawn cells extracted | 4.5 ns | 3.05 ns tt, 0.9 V; 4.21 ns at ss, 0.9 V, 85 C, the slowest crossing | `make readwrite`; `signoff sim signoff/sram16x16.toml readwrite --corner ss --at temp=85` |
 | Read SNM (`rsnm`), 0.9 V, extracted cell | at least 70 mV | 156.7 mV (ff) worst | `signoff run signoff/bitcell.toml` |
 | Write trip (`write_trip`), 0.9 V, extracted cell | at least 120 mV | 528.3 mV (ff) worst | `signoff run signoff/bitcell.toml` |
 | N-curve mu/sigma, 0.9 V, 50 samples | at least 5 | read 9.90, write 7.48 (ss) worst | `make margins` |
