@@ -241,10 +241,10 @@ as = ad = W x 0.34 um and ps = pd = 2 (W + 0.34 um), ``sg13g2_moslv_mod.lib``).
      - 4.5 ns
      - ``make readwrite``; ``signoff sim signoff/sram16x16.toml readwrite --corner ss --at temp=85``
    * - \|BL - BLB\| when WLEN rises after a read of the inverse word
-     - 0.117 mV (tt, 1.32 V) worst in March X at every corner (drawn cells extracted); 0.32 mV (ff, 0.9 V) in
-       readwrite on the schematic
+     - 0.117 mV (tt, 1.32 V) worst in March X at every corner; 3.67 mV in readwrite at ss, 0.9 V, 85 C, where
+       SAE ends latest (drawn cells extracted)
      - 10 mV
-     - CI; ``make readwrite-corners``
+     - CI; ``signoff sim signoff/sram16x16.toml readwrite --corner ss --at temp=85``
    * - Read SNM, 0.9 V (extracted bit cell)
      - 156.7 mV (ff) worst
      - at least 70 mV
