@@ -672,6 +672,13 @@ CPU, and a March run still takes 26 to 28 CPU-minutes, above the aim of 25. Eval
 every Newton iteration sets that time, and no step setting tried here takes it below 25 minutes without
 losing the bitline figure at ff, 1.32 V.
 
+The trim bench is the next largest share of CI (200 samples of 44 to 59 reads, about 45 s a sample beside
+the March runs). A read is a ``tran 50p`` that ends shortly after SAE has fallen, so its step is capped at
+50 ps. The bench run by hand on the CI's samples 1 to 4 at tt and ss (final design, one thread each, eight
+at once) with a largest step of 0.1 or 0.2 ns in place of the cap gave the same code on all eight samples and
+trimmed offsets within 0.1 mV, but saved nothing at tt and 10 to 24% at ss. The cap is not what sets the
+bench's time, so it stays.
+
 Whole macro
 -----------
 
