@@ -255,8 +255,8 @@ def checkerboard(row):
     return CHECKER if row % 2 == 0 else CHECKER ^ 0xFFFF
 
 
-def readwrite(options="reltol=1e-4", max_step=2e-9):
-    """Checkerboard then its inverse on four words, back to back."""
+def readwrite(options="reltol=1e-4", max_step=2e-9, usage=False):
+    """Checkerboard then its inverse on four words, back to back; usage adds ngspice's run statistics."""
     sequence = Sequence(20e-9)
     sequence.add("reset")
     for row in range(4):
@@ -286,9 +286,10 @@ def readwrite(options="reltol=1e-4", max_step=2e-9):
     ]
     extra = ["v(xdut.WLEN)", "v(xdut.BL0)", "v(xdut.BLB0)", "v(xdut.SAE)", "v(xdut.WL0)", "v(xdut.WL1)",
              "v(xdut.WL3)"]
-    wave = ["wrdata readwrite_wave.txt " + " ".join(READWRITE_WAVE)]
+    after_run = ["rusage all"] if usage else []
+    after_run.append("wrdata readwrite_wave.txt " + " ".join(READWRITE_WAVE))
     return deck("readwrite bench of sram16x16", sequence, expected, checkerboard, extra, measures,
-                options=options, max_step=max_step, after_run=wave)
+                options=options, max_step=max_step, after_run=after_run)
 
 
 def stripe(row):
@@ -439,8 +440,7 @@ def main():
         folder = root / sys.argv[2]
         folder.mkdir(parents=True, exist_ok=True)
         for name, (options, max_step) in STEP_VARIANTS.items():
-            text = readwrite(options, max_step).replace(".control\nrun\n", ".control\nrun\nrusage all\n", 1)
-            (folder / f"readwrite_{name}.sp").write_text(text)
+            (folder / f"readwrite_{name}.sp").write_text(readwrite(options, max_step, usage=True))
             print(f"wrote {sys.argv[2]}/readwrite_{name}.sp")
         return
     if len(sys.argv) != 1:
