@@ -59,6 +59,44 @@ class SimulationError(RuntimeError):
     pass
 
 
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+def figures(text, names):
+    """The figures printed as 'name = value'; every one in names must be there and numeric."""
+    reported = failure(text.splitlines())
+    if reported:
+        raise SimulationError(f"simulator reported: {reported}")
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match and match.group(1) in names:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise SimulationError(f"{match.group(1)} is not a number: {match.group(2)}") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SimulationError("no value for " + ", ".join(missing))
+    return found
+
+
+def run_batch(folder, name, text):
+    """Run one deck in batch mode in folder and return its log; a non-zero exit is an error."""
+    os.makedirs(folder, exist_ok=True)
+    write_spiceinit(folder)
+    with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
+        handle.write(text)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
+                            env=dict(os.environ, SPICE_USERINIT_DIR=folder))
+    log = result.stdout + result.stderr
+    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
+        handle.write(log)
+    if result.returncode != 0:
+        raise SimulationError(f"ngspice stopped with code {result.returncode} on {name}, see {folder}/{name}.log")
+    return log
+
+
 class Session:
     def __init__(self, deck, folder, environment=None):
         self.count = 0
