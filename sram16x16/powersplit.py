@@ -2,11 +2,10 @@
 
 import argparse
 import os
-import re
-import subprocess
 import sys
 
-from sram16x16.spicesession import failure, leaf_netlist, write_spiceinit
+from sram16x16.spicesession import SimulationError, leaf_netlist, run_batch
+from sram16x16.spicesession import figures as read_figures
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LEAVES = ("bitcell", "precharge", "wdrv", "sa", "trim", "doutlat", "predec", "rowdrv", "timing")
@@ -27,8 +26,6 @@ BLOCKS = (
     ("array", "column", "i_array_ua", COLUMNS, 0.1),
 )
 
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
-
 
 class SplitError(RuntimeError):
     pass
@@ -36,21 +33,10 @@ class SplitError(RuntimeError):
 
 def parse_figures(text, names):
     """The figures printed as 'name = value'; every one in names must be there and numeric."""
-    reported = failure(text.splitlines())
-    if reported:
-        raise SplitError(f"simulator reported: {reported}")
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match and match.group(1) in names:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise SplitError(f"{match.group(1)} is not a number: {match.group(2)}") from None
-    missing = [name for name in names if name not in figures]
-    if missing:
-        raise SplitError("no value for " + ", ".join(missing))
-    return figures
+    try:
+        return read_figures(text, names)
+    except SimulationError as error:
+        raise SplitError(str(error)) from None
 
 
 def split(figures):
@@ -103,18 +89,11 @@ def deck_text(deck, corner):
 def run_deck(name, folder, corner=CORNER):
     deck = os.path.join(ROOT, "benches", "power_split", f"{name}.sp")
     folder = os.path.abspath(os.path.join(folder, name))
-    os.makedirs(folder, exist_ok=True)
-    write_spiceinit(folder)
-    with open(os.path.join(folder, "run.sp"), "w") as handle:
-        handle.write(deck_text(deck, corner) + "\n")
     print(f"power split: running {name} at {corner['process']}, {corner['vdd']} V, {corner['temp']} C", flush=True)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, SPICE_USERINIT_DIR=folder))
-    log = result.stdout + result.stderr
-    with open(os.path.join(folder, "run.log"), "w") as handle:
-        handle.write(log)
-    if result.returncode != 0:
-        raise SplitError(f"ngspice stopped with code {result.returncode} on {name}, see {folder}/run.log")
+    try:
+        log = run_batch(folder, "run", deck_text(deck, corner) + "\n")
+    except SimulationError as error:
+        raise SplitError(str(error)) from None
     names = [figure for _, deck_name, figure, _, _ in BLOCKS if deck_name == name]
     return parse_figures(log, names)
 
