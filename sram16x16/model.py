@@ -28,6 +28,7 @@ class ReadPath:
     vdd: float
     decode_ns: float
     wordline_ns: float
+    sae_delay_ns: float
     zero: ReadSide
     one: ReadSide
 
@@ -39,8 +40,15 @@ class ReadPath:
         """CLK rise to the split, plus SAE rise to Q at VDD/2."""
         return self.split_ns(side) + side.sae_to_q_ns
 
+    def worst_split_ns(self):
+        return max(self.split_ns(self.zero), self.split_ns(self.one))
+
     def worst_access_ns(self):
         return max(self.access_ns(self.zero), self.access_ns(self.one))
+
+    def clock_to_q_ns(self, high_ns):
+        """CLK rise to Q at VDD/2: SAE fires after CLK falls, so the high phase comes first."""
+        return high_ns + self.sae_delay_ns + max(self.zero.sae_to_q_ns, self.one.sae_to_q_ns)
 
 
 def error_pct(model_ns, transistor_ns):

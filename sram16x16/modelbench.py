@@ -103,6 +103,7 @@ let vhalf = v(SUPPLY)[0] / 2
 * second read, of row 1 (a 0 after a 1)
 meas tran t_decode trig v(CLK) val=$&vhalf rise=1 td=24n targ v(WLEN) val=$&vhalf rise=1 td=24n
 meas tran t_wordline trig v(WLEN) val=$&vhalf rise=1 td=24n targ v(WL1) val=$&vhalf rise=1 td=24n
+meas tran t_sae trig v(CLK) val=$&vhalf fall=1 td=34n targ v(SAE) val=$&vhalf rise=1 td=34n
 meas tran t_q_fall trig v(SAE) val=$&vhalf rise=1 td=34n targ v(Q) val=$&vhalf fall=1 td=34n
 
 * first read, of row 0 (a 1 after reset)
@@ -110,10 +111,12 @@ meas tran t_q_rise trig v(SAE) val=$&vhalf rise=1 td=14n targ v(Q) val=$&vhalf r
 
 let decode_ns = 1e9 * t_decode
 let wordline_ns = 1e9 * t_wordline
+let sae_delay_ns = 1e9 * t_sae
 let sae_to_q_fall_ns = 1e9 * t_q_fall
 let sae_to_q_rise_ns = 1e9 * t_q_rise
 echo "decode_ns = $&decode_ns"
 echo "wordline_ns = $&wordline_ns"
+echo "sae_delay_ns = $&sae_delay_ns"
 echo "sae_to_q_fall_ns = $&sae_to_q_fall_ns"
 echo "sae_to_q_rise_ns = $&sae_to_q_rise_ns"
 .endc
@@ -211,6 +214,8 @@ echo "read_one_ua = $&read_one_ua"
 
 # The whole-macro read: reset, the checkerboard's word, then its inverse
 READ_ROWS = (0, 1)
+PERIOD = 20e-9
+HIGH_NS = 10.0
 
 
 def flat_names(text):
@@ -220,7 +225,7 @@ def flat_names(text):
 
 def macro_read_deck(header, netlists):
     """Reset, read row 0, read row 1; the second read is timed on every bit."""
-    sequence = gen_benches.Sequence(20e-9, gen_benches.checkerboard)
+    sequence = gen_benches.Sequence(PERIOD, gen_benches.checkerboard)
     sequence.add("reset")
     for row in READ_ROWS:
         sequence.add("read", row)
@@ -240,15 +245,13 @@ def macro_read_deck(header, netlists):
             f"let split{bit} = abs(v(xdut.BL{bit}) - v(xdut.BLB{bit}))",
             f"meas tran t_split{bit} when split{bit}=$&split_level rise=1 from={ns(rise)}",
             f"meas tran t_q{bit} when v(Q{bit})=$&vhalf cross=1 from={ns(fall)}",
-            f"let access{bit} = 1e9 * ((t_split{bit} - t_clk) + (t_q{bit} - t_sae))",
+            f"let split_time{bit} = 1e9 * (t_split{bit} - t_clk)",
+            f"let clock_to_q{bit} = 1e9 * (t_q{bit} - t_clk)",
+            f'echo "clock_to_q{bit}_ns = $&clock_to_q{bit}"',
+            f"let access{bit} = split_time{bit} + 1e9 * (t_q{bit} - t_sae)",
+            f'echo "split{bit}_ns = $&split_time{bit}"',
             f'echo "access{bit}_ns = $&access{bit}"',
         ]
-    measures += [
-        "let split_ns = 1e9 * (t_split0 - t_clk)",
-        "let sae_to_q_ns = 1e9 * (t_q0 - t_sae)",
-        'echo "bit0_split_ns = $&split_ns"',
-        'echo "bit0_sae_to_q_ns = $&sae_to_q_ns"',
-    ]
     extra = [f"v(xdut.{net}{bit})" for bit in range(BITS) for net in ("BL", "BLB")] + ["v(xdut.SAE)"]
     text = gen_benches.deck("model read of sram16x16", sequence, expected, gen_benches.checkerboard, extra,
                             measures, options="reltol=1e-4", max_step=2e-9)
@@ -272,7 +275,7 @@ def block_runs(folder, setup):
 
     progress("read path blocks (timing, rows, column)")
     log = run_batch(folder, "read_path", READ_PATH_DECK.format(common=common, **idle))
-    path = figures(log, ("decode_ns", "wordline_ns", "sae_to_q_fall_ns", "sae_to_q_rise_ns"))
+    path = figures(log, ("decode_ns", "wordline_ns", "sae_delay_ns", "sae_to_q_fall_ns", "sae_to_q_rise_ns"))
 
     progress("bitline capacitance (column and 16 cells)")
     log = run_batch(folder, "bitline", BITLINE_DECK.format(common=common, **idle))
@@ -286,6 +289,7 @@ def block_runs(folder, setup):
 
     return ReadPath(
         vdd=setup["vdd"], decode_ns=path["decode_ns"], wordline_ns=path["wordline_ns"],
+        sae_delay_ns=path["sae_delay_ns"],
         zero=ReadSide(cell["read_zero_ua"], bitline["bitline_zero_ff"], path["sae_to_q_fall_ns"]),
         one=ReadSide(cell["read_one_ua"], bitline["bitline_one_ff"], path["sae_to_q_rise_ns"]))
 
@@ -294,8 +298,8 @@ def macro_read(folder, setup):
     """Access time of every bit in the whole-macro read, and the worst."""
     progress("whole-macro read (reset, word 0, its inverse)")
     log = run_batch(folder, "macro_read", macro_read_deck(setup["header"], setup["netlists"]))
-    names = ["errors", "checked", "start_split", "timepoints", "bit0_split_ns", "bit0_sae_to_q_ns"]
-    names += [f"access{bit}_ns" for bit in range(BITS)]
+    names = ["errors", "checked", "start_split", "timepoints"]
+    names += [f"{figure}{bit}_ns" for bit in range(BITS) for figure in ("split", "access", "clock_to_q")]
     found = figures(log, names)
     if found["start_split"] < 0.8:
         raise SimulationError(f"a cell started undecided (split {found['start_split']:.2f} VDD)")
@@ -304,58 +308,72 @@ def macro_read(folder, setup):
     return found
 
 
-def worst_bit(found):
-    """The bit with the longest access time and that time."""
-    times = [found[f"access{bit}_ns"] for bit in range(BITS)]
+def worst_bit(found, figure="access"):
+    """The bit with the longest time of a figure, and that time."""
+    times = [found[f"{figure}{bit}_ns"] for bit in range(BITS)]
     worst = max(range(BITS), key=lambda bit: times[bit])
     return worst, times[worst]
 
 
-def report(path, transistors):
-    bit, measured = worst_bit(transistors)
-    predicted = path.worst_access_ns()
-    results = {
+def model_figures(path):
+    return {
         "decode_ns": path.decode_ns,
         "wordline_ns": path.wordline_ns,
+        "sae_delay_ns": path.sae_delay_ns,
         "read_current_zero_ua": path.zero.read_current_ua,
         "read_current_one_ua": path.one.read_current_ua,
         "bitline_zero_ff": path.zero.bitline_ff,
         "bitline_one_ff": path.one.bitline_ff,
         "sae_to_q_fall_ns": path.zero.sae_to_q_ns,
         "sae_to_q_rise_ns": path.one.sae_to_q_ns,
-        "split_model_ns": max(path.split_ns(path.zero), path.split_ns(path.one)),
-        "split_bit0_ns": transistors["bit0_split_ns"],
-        "access_model_ns": predicted,
+        "split_model_ns": path.worst_split_ns(),
+        "access_model_ns": path.worst_access_ns(),
+        "clock_to_q_model_ns": path.clock_to_q_ns(HIGH_NS),
+    }
+
+
+def compared_figures(path, transistors):
+    bit, measured = worst_bit(transistors)
+    _, split = worst_bit(transistors, "split")
+    _, clock_to_q = worst_bit(transistors, "clock_to_q")
+    return {
+        "split_transistor_ns": split,
         "access_transistor_ns": measured,
         "access_worst_bit": bit,
-        "access_error_pct": abs(error_pct(predicted, measured)),
+        "access_error_pct": abs(error_pct(path.worst_access_ns(), measured)),
+        "clock_to_q_transistor_ns": clock_to_q,
         "macro_timepoints": transistors["timepoints"],
     }
-    return results
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="read access time of the model against the whole macro, "
                                                  "run by signoff")
-    parser.parse_args(argv)
+    parser.add_argument("--blocks-only", action="store_true",
+                        help="the block runs and the model alone, for sweeps too long for the whole macro")
+    arguments = parser.parse_args(argv)
     try:
         setup = signoff_environment(os.environ)
     except SetupError as error:
         print(f"model bench: {error}", file=sys.stderr, flush=True)
         return 2
     start = time.time()
-    progress(f"corner {setup['corner']} at {setup['vdd']} V")
+    progress(f"corner {setup['corner']} at {setup['vdd']} V, {os.environ.get('SIGNOFF_TEMP', '?')} C")
 
     try:
         path = block_runs(setup["folder"], setup)
-        transistors = macro_read(setup["folder"], setup)
+        results = model_figures(path)
+        if not arguments.blocks_only:
+            results.update(compared_figures(path, macro_read(setup["folder"], setup)))
     except (SimulationError, OSError) as error:
         print(f"model bench failed: {error}", file=sys.stderr, flush=True)
         return 1
 
-    results = report(path, transistors)
-    progress(f"model {results['access_model_ns']:.3f} ns, transistors {results['access_transistor_ns']:.3f} ns "
-             f"(bit {results['access_worst_bit']}), {time.time() - start:.0f} s")
+    if arguments.blocks_only:
+        progress(f"model {results['access_model_ns']:.3f} ns (no whole-macro read), {time.time() - start:.0f} s")
+    else:
+        progress(f"model {results['access_model_ns']:.3f} ns, transistors {results['access_transistor_ns']:.3f} ns "
+                 f"(bit {results['access_worst_bit']}), {time.time() - start:.0f} s")
     for name, value in results.items():
         print(f"{name} = {value:.4g}")
     return 0

@@ -30,7 +30,7 @@ def signoff_environment(environment):
     missing = [name for name in ENVIRONMENT if not environment.get(name)]
     if missing:
         raise SetupError(
-            "missing environment " + ", ".join(missing) + ": the trim bench runs under signoff, "
+            "missing environment " + ", ".join(missing) + ": the bench runs under signoff, "
             "for example signoff sim signoff/sram16x16.toml trim --corner tt")
     try:
         vdd = float(environment["SIGNOFF_VDD"])

@@ -6,7 +6,7 @@ from sram16x16.spicesession import SimulationError, figures
 
 
 def path(zero_sense=1.0, one_sense=1.0, zero_current=10.0, one_current=10.0):
-    return ReadPath(vdd=1.0, decode_ns=1.5, wordline_ns=0.25,
+    return ReadPath(vdd=1.0, decode_ns=1.5, wordline_ns=0.25, sae_delay_ns=0.5,
                     zero=ReadSide(zero_current, 20.0, zero_sense), one=ReadSide(one_current, 20.0, one_sense))
 
 
@@ -25,6 +25,13 @@ def test_worst_side_in_both_orders():
     assert path(zero_sense=1.0, one_sense=1.4).worst_access_ns() == pytest.approx(3.35)
     assert path(zero_current=5.0).worst_access_ns() == pytest.approx(3.15)
     assert path(one_current=5.0).worst_access_ns() == pytest.approx(3.15)
+    assert path(zero_current=5.0).worst_split_ns() == pytest.approx(2.15)
+    assert path(one_current=5.0).worst_split_ns() == pytest.approx(2.15)
+
+
+def test_clock_to_q_takes_the_slower_side():
+    assert path(zero_sense=1.4).clock_to_q_ns(10.0) == pytest.approx(11.9)
+    assert path(one_sense=1.4).clock_to_q_ns(10.0) == pytest.approx(11.9)
 
 
 def test_error_sign():
@@ -44,7 +51,7 @@ def test_no_transistor_time_fails():
 
 
 def found(times):
-    values = {f"access{bit}_ns": 3.0 for bit in range(16)}
+    values = {f"{figure}{bit}_ns": 3.0 for bit in range(16) for figure in ("access", "split", "clock_to_q")}
     values.update(times)
     return values
 
@@ -52,6 +59,17 @@ def found(times):
 def test_worst_bit_in_both_orders():
     assert modelbench.worst_bit(found({"access3_ns": 3.5, "access12_ns": 3.2})) == (3, 3.5)
     assert modelbench.worst_bit(found({"access3_ns": 3.2, "access12_ns": 3.5})) == (12, 3.5)
+    assert modelbench.worst_bit(found({"split5_ns": 3.5, "access12_ns": 3.6}), "split") == (5, 3.5)
+
+
+def test_compared_figures_take_the_worst_bit():
+    transistors = found({"access7_ns": 3.6, "split2_ns": 3.3, "clock_to_q9_ns": 12.5})
+    transistors["timepoints"] = 400
+    compared = modelbench.compared_figures(path(), transistors)
+    assert compared["access_transistor_ns"] == 3.6 and compared["access_worst_bit"] == 7
+    assert compared["split_transistor_ns"] == 3.3 and compared["clock_to_q_transistor_ns"] == 12.5
+    # the model gives 2.95 ns against 3.6
+    assert compared["access_error_pct"] == pytest.approx(100 * 0.65 / 3.6)
 
 
 def test_figures_read_and_refuse():
