@@ -281,3 +281,116 @@ Checked and found sound by the reviewer: write and idle cycles fire no SAE; the 
 precharge at ss; kickback on a floating high bitline (246 mV at tt, 1.2 V, far from the write trip); headroom
 at ss, 0.9 V, 0 C; no history through the reset nodes; about 2.7 fF of SAE load a column; the trim's mapping of
 +/-7.5 steps. The reviewer did not run sf, fs or mismatch, and did not check the noise estimate.
+
+Review of the second cut
+------------------------
+
+The second cut (the sense path on the tester's path, the crossings, and bitcell, sa and trim drawn and
+extracted) was read as netlists, benches and waveforms, and parts of it were run again apart from the project.
+The fixes below belong to the third cut's sense column, which the plan now carries. None is built yet, so each
+case stands in ``signoff/pending`` under its number.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V1
+     - In a read at ff, 1.32 V, 0 C both bitlines float between the word line's fall and precharge, and the
+       input pair's gates kick them to -155 mV and then to VDD + 155 mV. At tt, 0.9 V the high bitline sags
+       from 0.9 to 0.63 V during SAE, near the write trip, and only ``sae_after_word_line`` keeps it from the
+       cell being read.
+     - costs margin, disturbs unselected cells
+     - A latch isolated from the bitlines by pass devices while it decides. Not built yet.
+     - Rows on the lowest and highest BL and BLB from SAE rise to the next CLK rise in a read, at every corner
+       and both supplies (not built yet, ``review_v1``).
+   * - V2
+     - Reading a 0 waits on a 0.15/0.5 um keeper PMOS in the output latch, so Q falls about 1 ns later than it
+       rises and races the end of SAE. The model bench measures it: SAE to Q is 1.74 ns falling and 1.16 ns
+       rising at tt, 1.2 V, and 4.20 and 2.82 ns at ss, 0.9 V, 0 C.
+     - breaks function at a corner if the race is lost
+     - An output latch whose nodes are both driven in both directions. Not built yet.
+     - SAE to Q for a 0 and a 1 within 25% of each other and Q settled 0.3 ns before SAE ends, at every corner
+       at 0.9 V (not built yet, ``review_v2``). The model bench prints ``sae_to_q_fall_ns`` and
+       ``sae_to_q_rise_ns`` at every corner today.
+   * - V3
+     - In a read SAE fires from other gates than in a split read, which also fires it with precharge on, so
+       the tester trims an offset taken with another SAE edge and input network than a read's.
+     - costs yield on the tester
+     - The split read floats its bitlines at the forced split and fires SAE from the read's own gates. Not
+       built yet.
+     - A bench that holds the code found on the split read against a normal read of a small split, 40 samples
+       at ss and ff (not built yet, ``review_v3``; ``trim_far_codes_ss`` is one case of it).
+   * - V4
+     - The drawn sa (3.84 x 64.42 um) and trim (7.50 x 49.24 um) take 616 um2 a column, 2.5 column pitches,
+       so the 16 columns can't be placed under the array, and the wire loads still assume the 3.01 um pitch.
+     - blocks the macro's assembly and ``supply_current``
+     - The sense path drawn at the column's pitch, and wire loads from the drawn floorplan. Not built yet.
+     - A unit test on each drawn cell's bounding box against its pitch; ``power`` on the extracted core (not
+       built yet, ``review_v4``).
+   * - V5
+     - DCK closes the column's data latch after ctrl's registered WR, up to 1.12 ns after CLK rise at ss,
+       0.9 V (``latch_close``), and the benches change D 1.5 ns after CLK rise, so no run shows a D launched on
+       the same edge by an SoC's flip-flops.
+     - breaks function in ordinary synchronous use
+     - DCK gated by WE and CE taken from the pins through a latch transparent while CLK is low, for a hold of
+       at most 0.3 ns. Not built yet. The datasheet gives the hold time that the present design needs.
+     - ``make pin-timing`` measures D's setup and hold at ss and ff, 0.9 and 1.32 V (``doc/runs.rst``); the
+       0.3 ns write is not built yet (``review_v5``).
+
+Review of the sense path change
+-------------------------------
+
+The plan's change to a latch behind PMOS pass devices was given to one reviewer with the specification only.
+Its fixes are in the plan and belong to the same third cut, so none is built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1
+     - A kick that scales with VDD spends 1.47 times on the supply alone, which leaves about +/-4.6% for the
+       unit and its divider over every other corner, and the trim bench left out the column's cells, whose
+       leakage at ff and 85 C eats half of what the half step leaves within a nanosecond of float.
+     - blocks the trim budgets, costs yield
+     - A kick that leads the pass devices' closing by at least 0.25 ns and divides over the bitline, units of
+       about 0.14 fF, the column's 16 cells in the trim bench, and 8 cells at 0 and 8 at 1 written first.
+     - ``make sense-steps`` at every corner; the trim bench with the cells (not built yet, ``review_t1``).
+   * - T2
+     - TA carried all 15 switched units and TB only the 7.5 fixed ones, so the bitline loads and latch nodes
+       differ by about 9%, an offset of one sign.
+     - costs yield
+     - 7.5 idle units beside the fixed ones, so both sides carry 15.
+     - ``sa_bitline_load`` on BL and BLB; the mean offset without mismatch (not built yet, ``review_t2``).
+   * - T3
+     - The amplifier's energy left out the charge drawn back through the bitlines, and with the pass devices
+       open in a write the latch node on the 0 side follows the driver down.
+     - risks ``supply_current``
+     - 45 fC a read a column budgeted, the pass devices closed in writes.
+     - ``power`` and ``make power-split``, schematic and extracted (not built yet, ``review_t3``).
+   * - T4
+     - The same hold-time case as V5.
+     - breaks function in ordinary synchronous use
+     - As V5.
+     - As V5.
+   * - T5
+     - The CI table summed to 285 CPU-minutes, not under 240.
+     - blocks the CI aim
+     - The table recounted to 222 CPU-minutes; about 20 reads a trim sample; March's budget measured on the
+       new netlist.
+     - CI's CPU by bench in ``doc/runs.rst`` (not built yet, ``review_t5``).
+   * - T6
+     - The row "decision before precharge" belongs to the double-tail amplifier and would fail with an isolated
+       latch.
+     - minor
+     - Hold the pass devices closed before precharge and the decision made before they reopen.
+     - Timing rows at every corner (not built yet, ``review_t6``).

@@ -238,7 +238,11 @@ def macro_read_deck(header, netlists):
         f"meas tran t_clk when v(CLK)=$&vhalf rise=1 from={ns(rise - 1e-9)}",
         f"meas tran t_sae when v(xdut.SAE)=$&vhalf rise=1 from={ns(fall)}",
         "let split_level = 0.1 * v(SUPPLY)[0]",
-        "let worst = 0",
+        f"meas tran t_wlen when v(xdut.WLEN)=$&vhalf rise=1 from={ns(rise)}",
+        "let history = abs(v(xdut.BL0) - v(xdut.BLB0))",
+        "meas tran bl_split find history at=t_wlen",
+        "let bl_split_at_wlen_mv = 1000 * bl_split",
+        'echo "bl_split_at_wlen_mv = $&bl_split_at_wlen_mv"',
     ]
     for bit in range(BITS):
         measures += [
@@ -252,7 +256,7 @@ def macro_read_deck(header, netlists):
             f'echo "split{bit}_ns = $&split_time{bit}"',
             f'echo "access{bit}_ns = $&access{bit}"',
         ]
-    extra = [f"v(xdut.{net}{bit})" for bit in range(BITS) for net in ("BL", "BLB")] + ["v(xdut.SAE)"]
+    extra = [f"v(xdut.{net}{bit})" for bit in range(BITS) for net in ("BL", "BLB")] + ["v(xdut.SAE)", "v(xdut.WLEN)"]
     text = gen_benches.deck("model read of sram16x16", sequence, expected, gen_benches.checkerboard, extra,
                             measures, options="reltol=1e-4", max_step=2e-9)
 
@@ -298,7 +302,7 @@ def macro_read(folder, setup):
     """Access time of every bit in the whole-macro read, and the worst."""
     progress("whole-macro read (reset, word 0, its inverse)")
     log = run_batch(folder, "macro_read", macro_read_deck(setup["header"], setup["netlists"]))
-    names = ["errors", "checked", "start_split", "timepoints"]
+    names = ["errors", "checked", "start_split", "timepoints", "bl_split_at_wlen_mv"]
     names += [f"{figure}{bit}_ns" for bit in range(BITS) for figure in ("split", "access", "clock_to_q")]
     found = figures(log, names)
     if found["start_split"] < 0.8:
@@ -342,6 +346,7 @@ def compared_figures(path, transistors):
         "access_worst_bit": bit,
         "access_error_pct": abs(error_pct(path.worst_access_ns(), measured)),
         "clock_to_q_transistor_ns": clock_to_q,
+        "bl_split_at_wlen_mv": transistors["bl_split_at_wlen_mv"],
         "macro_timepoints": transistors["timepoints"],
     }
 

@@ -64,7 +64,7 @@ def test_worst_bit_in_both_orders():
 
 def test_compared_figures_take_the_worst_bit():
     transistors = found({"access7_ns": 3.6, "split2_ns": 3.3, "clock_to_q9_ns": 12.5})
-    transistors["timepoints"] = 400
+    transistors.update(timepoints=400, bl_split_at_wlen_mv=0.2)
     compared = modelbench.compared_figures(path(), transistors)
     assert compared["access_transistor_ns"] == 3.6 and compared["access_worst_bit"] == 7
     assert compared["split_transistor_ns"] == 3.3 and compared["clock_to_q_transistor_ns"] == 12.5
