@@ -250,6 +250,16 @@ New sense path out of reach of its budget
    gives 75.9 uA with every bit read back right (``signoff sim signoff/sram16x16.toml power --corner tt``). ``supply_current`` stays unmet and listed in ``signoff/pending`` with the best figure
    of 32.32 uA from attempt 2.
 
+Model
+-----
+
+Word line glitch in the model's block run
+   The first read-path block run of the model bench changed the predecoded lines at CLK fall, while WLEN was
+   still high, so the row to be read next rose for about 0.3 ns onto the bitline that the previous read had
+   emptied and flipped its cell. The second read then returned the first read's value and the Q-fall measure
+   found no edge. In the macro the address registers change at CLK rise, long after the word line is off. The
+   block run now changes the predecoded lines 0.3 ns after CLK rise, as the registers do.
+
 Drawn core
 ----------
 

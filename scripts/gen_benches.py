@@ -45,8 +45,9 @@ class Sequence:
     The operations are reset, idle, read, write, and read_reset and write_reset, an access during whose
     high phase RST_N falls, to rise again at the fall of the next cycle."""
 
-    def __init__(self, period, pattern=None):
+    def __init__(self, period, pattern=None, high=None):
         self.period = period
+        self.high = period / 2 if high is None else high
         self.cycles = []
         self.memory = {row: pattern(row) for row in range(WORDS)} if pattern else {}
 
@@ -57,7 +58,7 @@ class Sequence:
         return FIRST_RISE + cycle * self.period
 
     def fall(self, cycle):
-        return self.rise(cycle) + self.period / 2
+        return self.rise(cycle) + self.high
 
     def end(self):
         return self.rise(len(self.cycles)) - 0.5e-9
@@ -255,9 +256,11 @@ def checkerboard(row):
     return CHECKER if row % 2 == 0 else CHECKER ^ 0xFFFF
 
 
-def readwrite(options="reltol=1e-4", max_step=2e-9, usage=False):
-    """Checkerboard then its inverse on four words, back to back; usage adds ngspice's run statistics."""
-    sequence = Sequence(20e-9)
+def readwrite(options="reltol=1e-4", max_step=2e-9, usage=False, high=10e-9, low=10e-9, events=False):
+    """Checkerboard then its inverse on four words, back to back; usage adds ngspice's run statistics.
+
+    high and low set the clock phases, and events adds the timing of each step that a short phase can cut."""
+    sequence = Sequence(high + low, high=high)
     sequence.add("reset")
     for row in range(4):
         sequence.add("write", row, checkerboard(row))
@@ -286,10 +289,62 @@ def readwrite(options="reltol=1e-4", max_step=2e-9, usage=False):
     ]
     extra = ["v(xdut.WLEN)", "v(xdut.BL0)", "v(xdut.BLB0)", "v(xdut.SAE)", "v(xdut.WL0)", "v(xdut.WL1)",
              "v(xdut.WL3)"]
+    if events:
+        measures += phase_events(sequence)
+        extra += ["v(xdut.PRE_N)"]
     after_run = ["rusage all"] if usage else []
     after_run.append("wrdata readwrite_wave.txt " + " ".join(READWRITE_WAVE))
     return deck("readwrite bench of sram16x16", sequence, expected, checkerboard, extra, measures,
                 options=options, max_step=max_step, after_run=after_run)
+
+
+def optional_measure(name, measure, figure, formula):
+    """A measure whose event a short phase can remove: the figure is printed only when the event was found.
+
+    A failed meas keeps the old value of its vector, so each starts at -1 and a time of 0 or less means
+    that the event never came."""
+    return [f"let {name} = -1", measure,
+            f"if ({name} > 0)\n  let {figure} = {formula}\n  echo \"{figure} = $&{figure}\"\nend"]
+
+
+def phase_events(sequence):
+    """Margins of the steps of a cycle that a short clock phase cuts, on bit 0.
+
+    Cycle 6 reads row 1 after row 0, so Q0 falls; cycle 9 writes row 0; cycle 13 reads row 0 just after
+    the full-swing write of cycle 12."""
+    read_fall = sequence.fall(6)
+    read_next = sequence.rise(7)
+    write_rise = sequence.rise(9)
+    lines = []
+
+    # sense enable must end before the next rise
+    lines += optional_measure("t_sae_end", f"meas tran t_sae_end when v(xdut.SAE)=$&vhalf fall=1 from={ns(read_fall)}",
+                              "sae_margin_ns", f"1e9 * ({read_next:.6e} - t_sae_end)")
+
+    # Q must settle before the check, 0.5 ns ahead of the next rise
+    lines += optional_measure("t_q_read", f"meas tran t_q_read when v(Q0)=$&vhalf fall=1 from={ns(read_fall)}",
+                              "q_margin_ns", f"1e9 * ({read_next - 0.5e-9:.6e} - t_q_read)")
+
+    # the written cell must flip before its word line falls
+    lines += optional_measure("t_wl_off", f"meas tran t_wl_off when v(xdut.WL0)=$&vhalf fall=1 from={ns(write_rise)}",
+                              "write_margin_ns", "1e9 * (t_wl_off - max(t_q, t_qb))")
+
+    # precharge must restore both bitlines after a write before the next word line rises
+    lines += ["let t_wlen_pre = -1",
+              f"meas tran t_wlen_pre when v(xdut.WLEN)=$&vhalf rise=1 from={ns(sequence.rise(13))}",
+              "if (t_wlen_pre > 0)",
+              "  meas tran bl_pre find v(xdut.BL0) at=t_wlen_pre",
+              "  meas tran blb_pre find v(xdut.BLB0) at=t_wlen_pre",
+              "  let bl_low = (bl_pre + blb_pre - abs(bl_pre - blb_pre)) / 2",
+              "  let precharge_deficit_mv = 1000 * (v(SUPPLY)[0] - bl_low)",
+              '  echo "precharge_deficit_mv = $&precharge_deficit_mv"',
+              "end"]
+    return lines
+
+
+def phase_variant(high, low):
+    """readwrite at the given clock phases, with the step events and ngspice's run statistics."""
+    return readwrite(high=high, low=low, events=True, usage=True)
 
 
 def stripe(row):
@@ -350,9 +405,9 @@ def unchanged_reads(sequence):
     return unchanged
 
 
-def power_sequence():
+def power_sequence(period=50e-9):
     """Alternating read and write of checkerboard words at 20 MHz: reset, one pair to settle, six measured."""
-    sequence = Sequence(50e-9, checkerboard)
+    sequence = Sequence(period, checkerboard)
     sequence.add("reset")
     for step in range(7):
         sequence.add("read", step % 4)
@@ -361,7 +416,7 @@ def power_sequence():
 
 
 def clock(sequence):
-    clock_high = sequence.period / 2 - EDGE
+    clock_high = sequence.high - EDGE
     return [f"vclk clk_s 0 pulse(0 {{vdd}} {ns(FIRST_RISE - EDGE / 2)} {ns(EDGE)} {ns(EDGE)} "
             f"{ns(clock_high)} {ns(sequence.period)})", "rclk clk_s CLK 500"]
 
@@ -375,9 +430,9 @@ def power_split_pins():
     return "\n".join(["* power split pins of sram16x16", HEADER.rstrip("\n")] + clock(sequence) + pins) + "\n"
 
 
-def power():
-    """Alternating read and write of checkerboard words at 20 MHz."""
-    sequence = power_sequence()
+def power(period=50e-9):
+    """Alternating read and write of checkerboard words, at 20 MHz unless another period is given."""
+    sequence = power_sequence(period)
 
     # every word starts set by .ic; the pair after reset settles, the six after it are measured
     first = 3
@@ -391,6 +446,76 @@ def power():
     ]
     return deck("supply current bench of sram16x16", sequence, expected, checkerboard, ["i(vdd)"], measures,
                 options="reltol=1e-3")
+
+
+# nodes that a long clock phase can leave floating: columns 0 and 1, a cell that is never accessed on
+# their bitlines, the timing block and the Q pins
+SLOW_CLOCK_PINS = ["Q0", "Q1"]
+SLOW_CLOCK_NODES = ["BL0", "BLB0", "BL1", "BLB1", "xarray.xr2c0.q", "xarray.xr2c0.qb"] + [
+    f"xcol{column}.{node}" for column in (0, 1)
+    for node in ("xsa.da", "xsa.db", "xsa.tail", "xsa.head", "out", "outb", "ta", "tb",
+                 "xdoutlat.lat", "xdoutlat.lat_n", "xdoutlat.set", "xwdrv.m", "xwdrv.dl")
+] + ["xtiming.saeb", "xtiming.trg", "xtiming.en", "xtiming.k", "PRE_N", "EQ_N", "SAE", "WDE", "DCK"]
+SLOW_CLOCK_SETTLE = 50e-9
+
+
+def slow_clock_sequence(period=1e-6):
+    """A short write and read back at a slow clock: both words of a checkerboard, then row 0 inverted."""
+    sequence = Sequence(period)
+    sequence.add("reset")
+    sequence.add("write", 0, checkerboard(0))
+    sequence.add("write", 1, checkerboard(1))
+    sequence.add("read", 0)
+    sequence.add("read", 1)
+    sequence.add("write", 0, checkerboard(0) ^ 0xFFFF)
+    sequence.add("read", 0)
+    return sequence
+
+
+def node_name(node):
+    return node.replace("xcol", "c").replace(".", "_").lower()
+
+
+def drift_measures(probe, name, phases, settle=SLOW_CLOCK_SETTLE, supply="v(SUPPLY)[0]"):
+    """The largest drift of a node within a phase and its largest distance from a rail at a phase end, in mV."""
+    lines = [f"let drift_{name} = 0", f"let rail_{name} = 0"]
+    for index, (start, stop) in enumerate(phases):
+        begin, end = f"s{index}_{name}", f"e{index}_{name}"
+        lines += [
+            f"meas tran {begin} find {probe} at={ns(start + settle)}",
+            f"meas tran {end} find {probe} at={ns(stop - 1e-9)}",
+            f"let drift = abs({end} - {begin})",
+            f"let rail = ({supply} - abs(2 * {end} - {supply})) / 2",
+            f"if (drift > drift_{name})\n  let drift_{name} = drift\nend",
+            f"if (rail > rail_{name})\n  let rail_{name} = rail\nend",
+        ]
+    lines += [f"let drift_{name}_mv = 1000 * drift_{name}", f'echo "drift_{name}_mv = $&drift_{name}_mv"',
+              f"let rail_{name}_mv = 1000 * rail_{name}", f'echo "rail_{name}_mv = $&rail_{name}_mv"']
+    return lines
+
+
+def slow_clock(period=1e-6, options="reltol=1e-4", max_step=2e-9):
+    """Write and read back at a slow clock, with the drift of every node that a long phase can leave floating.
+
+    For each node and each phase after reset, the level SLOW_CLOCK_SETTLE after the edge is compared with
+    the level 1 ns before the next edge. Each node prints its largest drift and its largest distance from
+    the nearest rail at a phase end, both in mV."""
+    sequence = slow_clock_sequence(period)
+    _, expected = stimulus(sequence)
+    phases = []
+    for cycle in range(1, len(sequence.cycles)):
+        phases.append((sequence.rise(cycle), sequence.fall(cycle)))
+        phases.append((sequence.fall(cycle), sequence.rise(cycle + 1)))
+    phases[-1] = (phases[-1][0], sequence.end())
+
+    probes = [f"v(xdut.{node})" for node in SLOW_CLOCK_NODES] + [f"v({pin})" for pin in SLOW_CLOCK_PINS]
+    measures = []
+    for probe, node in zip(probes, SLOW_CLOCK_NODES + SLOW_CLOCK_PINS):
+        measures += drift_measures(probe, node_name(node), phases)
+    extra = probes[:len(SLOW_CLOCK_NODES)]
+    after_run = ["rusage all", "wrdata slow_clock_wave.txt v(CLK) " + " ".join(probes)]
+    return deck("slow-clock bench of sram16x16", sequence, expected, checkerboard, extra, measures,
+                options=options, max_step=max_step, after_run=after_run)
 
 
 def standby():
@@ -443,8 +568,26 @@ def main():
             (folder / f"readwrite_{name}.sp").write_text(readwrite(options, max_step, usage=True))
             print(f"wrote {sys.argv[2]}/readwrite_{name}.sp")
         return
+
+    # write a readwrite variant at given clock phases in ns
+    if len(sys.argv) == 5 and sys.argv[1] == "phases":
+        high, low = float(sys.argv[3]), float(sys.argv[4])
+        path = root / sys.argv[2] / f"readwrite_h{high:.2f}_l{low:.2f}.sp"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(phase_variant(high * 1e-9, low * 1e-9))
+        print(f"wrote {path.relative_to(root)}")
+        return
+
+    # write the slow-clock bench and the power bench at 50 MHz
+    if len(sys.argv) == 3 and sys.argv[1] == "clocklimits":
+        folder = root / sys.argv[2]
+        folder.mkdir(parents=True, exist_ok=True)
+        for name, text in (("slow_clock", slow_clock()), ("power_50mhz", power(20e-9))):
+            (folder / f"{name}.sp").write_text(text)
+            print(f"wrote {sys.argv[2]}/{name}.sp")
+        return
     if len(sys.argv) != 1:
-        sys.exit("usage: gen_benches.py [steps FOLDER]")
+        sys.exit("usage: gen_benches.py [steps FOLDER | phases FOLDER HIGH_NS LOW_NS | clocklimits FOLDER]")
 
     for name, text in (("readwrite", readwrite()), ("march", march()), ("power", power()),
                        ("standby", standby()), ("reset", reset()), ("power_split/pins", power_split_pins())):
