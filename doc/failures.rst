@@ -161,6 +161,13 @@ A recovered singular matrix stopped a trim sample
    "no convergence", "aborted", errors and "timestep too small", and passes that warning; the sample then gave
    a trimmed offset within 4 mV (``signoff sim signoff/sram16x16.toml trim --corner tt --samples 7``).
 
+Far trim steps uneven at fs
+   On the final timing block, ``make sense-steps`` at fs, 0.9 V, 0 C steps from code 0 to 1 by 13.44 mV and
+   from 11 to 12 by 0.78 mV, against 3.75 to 6.41 mV before the SAE driver's last change. The steps from code
+   6 to 9 are 4.5 to 7.5 mV, and the trim bench still left at most 3.02 mV at fs in CI. The cause was not
+   looked into; the far codes' kick landing late against the tail, as at ss, is the likely one. No fix is made
+   in this sense path, whose kick the next sense column replaces (``trim_gap_budget`` in ``signoff/pending``).
+
 Control logic and flow
 ----------------------
 

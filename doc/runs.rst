@@ -152,29 +152,29 @@ on the extracted sa and trim with the output latch's schematic (``build/sense/tr
      - Code 15 (mV)
      - Code 0 (mV)
    * - tt, 1.2 V, 25 C
-     - 5.34
+     - 5.33
      - 4.22
      - 6.41
      - -0.06
      - 6.41
-     - -38.0
+     - -37.9
      - +42.1
    * - ss, 0.9 V, 0 C
      - 5.94
-     - 4.06
+     - 4.22
      - 8.44
-     - -0.16
+     - -0.13
      - 8.44
-     - -34.9
-     - +54.1
+     - -34.8
+     - +54.3
    * - ff, 1.32 V, 85 C
-     - 4.79
+     - 4.81
      - 3.91
      - 5.62
-     - -0.05
+     - -0.06
      - 5.62
-     - -33.8
-     - +38.0
+     - -34.0
+     - +38.2
    * - sf, 0.9 V, 85 C
      - 4.24
      - 3.28
@@ -184,17 +184,25 @@ on the extracted sa and trim with the output latch's schematic (``build/sense/tr
      - -28.8
      - +34.8
    * - fs, 0.9 V, 0 C
-     - 5.04
-     - 3.75
-     - 6.41
-     - -0.10
-     - 6.41
-     - -33.4
-     - +42.3
+     - 5.00
+     - 0.78
+     - 13.44
+     - -0.09
+     - 13.44
+     - -33.8
+     - +41.2
 
-The LSB spreads 1.40 times over the corners (budget 1.6), the carry error is at most 0.16 LSB (ss), and the
+The table is from ``make sense-steps`` on the final timing block. An earlier run of the same target, before the
+SAE driver's last change, gave at fs an LSB of 5.04 mV with steps of 3.75 to 6.41 mV. On the final block the
+far codes at fs step unevenly: from code 0 to 1 by 13.44 mV, from 2 to 3 by 9.22 mV and from 11 to 12 by only
+0.78 mV, while the steps next to the middle (6 to 9) stay at 4.5 to 7.5 mV. Two runs gave the same table. The
+cause was not looked into; the pattern is that of far codes whose kick lands late against the amplifier's tail,
+as in ``trim_far_codes_ss`` (``doc/failures.rst``, Far trim steps uneven at fs). The other corners moved by at
+most 0.16 mV.
+
+The LSB spreads 1.40 times over the corners (budget 1.6), the carry error is at most 0.13 LSB (ss), and the
 range reaches at least -28.8 and +34.8 mV (sf; budget +/-27 mV). The largest gap misses its budget of 8 mV at
-ss, 0.9 V, 0 C: the steps from code 0 to 1 (8.44 mV) and from 2 to 3 (8.13 mV) are the first-stage kicks far
+fs (13.44 mV, above) and at ss, 0.9 V, 0 C: the steps from code 0 to 1 (8.44 mV) and from 2 to 3 (8.13 mV) are the first-stage kicks far
 from the middle, where the offset is +54 to +31 mV. A die needs those codes only with a raw offset above about
 +30 mV, five times the raw sigma; within +/-20 mV of the middle every step at ss is 7.19 mV or less. The gaps
 grew with the KICK driver of two 2 um fingers, which the kick's order at the tail's turn-on needs at ss
@@ -942,6 +950,583 @@ schematic):
 - ``signoff sim signoff/sram16x16.toml trim --corner ss --samples 16`` and ``--corner fs --samples 8``
   on the tester's path: trimmed offset 0.23 to 2.48 mV at ss and 0.45 to 2.36 mV at fs, raw offset up to
   9.7 mV, split ratio 0.962 to 1.000.
+
+Read access time and the model
+------------------------------
+
+The model bench (``sram16x16/modelbench.py``, bench ``model``, run by CI at every corner) makes the model's
+block runs at the corner that signoff gives it, evaluates ``sram16x16/model.py`` and times the same read on the
+whole macro. bitcell, sa and trim are extracted in every run, the rest is schematic with estimated wire loads.
+The block runs are:
+
+- the timing block, two row drivers with their rows' loads and one column with its 16 cells, in two reads
+  (the decode delay, the word line's rise from WLEN, CLK fall to SAE, and SAE to Q for a 0 and a 1);
+- the column and its 16 cells with each bitline pulled a tenth of VDD down in turn (the bitline capacitance,
+  from the charge drawn);
+- one bit cell with both access devices on and the read bitline at 95% of VDD (the read current).
+
+The whole-macro read is reset, row 0's checkerboard word and then row 1's inverse word, timed on every bit of
+the second read. ``signoff sim signoff/sram16x16.toml model --corner tt,ss,ff,sf,fs`` gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, 1.2 V, 25 C
+     - ss, 0.9 V, 0 C
+     - ff, 1.32 V, 85 C
+     - sf, 0.9 V, 85 C
+     - fs, 0.9 V, 0 C
+   * - Decode delay (ns)
+     - 1.408
+     - 2.871
+     - 1.272
+     - 2.525
+     - 2.312
+   * - WLEN to WL (ns)
+     - 0.202
+     - 0.638
+     - 0.142
+     - 0.415
+     - 0.460
+   * - Cell read current (uA)
+     - 81.3
+     - 20.6
+     - 115.4
+     - 28.0
+     - 34.1
+   * - Bitline capacitance, BL / BLB (fF)
+     - 24.35 / 24.24
+     - 24.80 / 24.70
+     - 24.05 / 23.95
+     - 24.67 / 24.57
+     - 24.63 / 24.53
+   * - SAE to Q, reading 0 / 1 (ns)
+     - 1.741 / 1.156
+     - 4.198 / 2.820
+     - 1.438 / 0.932
+     - 3.283 / 2.133
+     - 3.298 / 2.182
+   * - Split of a tenth of VDD, model / transistors (ns)
+     - 1.646 / 1.702
+     - 3.617 / 3.828
+     - 1.441 / 1.473
+     - 3.019 / 3.165
+     - 2.837 / 2.991
+   * - Access time, model / transistors (ns)
+     - 3.387 / 3.448
+     - 7.815 / 8.007
+     - 2.880 / 2.916
+     - 6.301 / 6.469
+     - 6.135 / 6.283
+   * - Model error (``model_access_time``, at most 15%)
+     - 1.75%
+     - 2.40%
+     - 1.25%
+     - 2.59%
+     - 2.36%
+   * - CLK to Q, model / transistors (ns)
+     - 12.70 / 12.72
+     - 16.76 / 16.79
+     - 12.16 / 12.19
+     - 15.04 / 15.10
+     - 15.21 / 15.26
+   * - Bitline history at WLEN (mV)
+     - 0.039
+     - 0.044
+     - 0.036
+     - 0.027
+     - 0.031
+   * - Whole-macro timepoints, bench CPU (s)
+     - 483, 151
+     - 415, 142
+     - 491, 128
+     - 438, 134
+     - 431, 127
+
+The model is a little fast everywhere because it starts the cell's current at the word line's 50% point, while
+the split is far from linear only in its first tens of picoseconds. The split itself is a small share of the
+access time: the decode delay and SAE to Q set most of it, and reading a 0 is the slower side at every corner
+because of the output latch's keeper (review V2).
+
+The planted fault ``tests/faults/narrow_wordline_driver.patch`` draws the row's word-line driver at the row
+gate's own size (PMOS 0.3 um, NMOS 0.15 um). On a patched copy, ``signoff sim signoff/sram16x16.toml model
+--corner tt,ss,ff,sf,fs`` moved WLEN to WL at ss from 0.638 to 1.201 ns and the model's split from 3.617 to
+4.180 ns, over the project's 4.0 ns line (row ``model_split_time``); the transistors' split moved to 4.083 ns
+and the model error stayed at 0.8 to 1.5%. ``signoff run signoff/sram16x16.toml --only faults`` on the patched
+copy failed ``model_split_time`` at ss with 4.18 ns. A driver at a quarter of its width (0.4 and 0.15 um) moved
+the model's split at ss only to 3.965 ns, under the line, so the fault uses the gate's size.
+
+``make model-access`` runs the block runs alone (bench ``model_blocks``) at every corner, at 0.9, 1.1 and
+1.32 V and at 0 and 85 C, and the whole model bench at the eight crossings of ss and ff with 0.9 and 1.32 V and
+0 and 85 C (13.6 minutes, 26 CPU-minutes, two runs at a time). Times in ns:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VDD (V)
+     - T (C)
+     - Decode
+     - Split, model
+     - Access, model
+     - Access, transistors
+     - Error
+   * - ss
+     - 0.9
+     - 85
+     - 3.260
+     - 3.937
+     - 8.277
+     - 8.506
+     - 2.70%
+   * - ss
+     - 0.9
+     - 0
+     - 2.871
+     - 3.617
+     - 7.815
+     - 8.007
+     - 2.40%
+   * - fs
+     - 0.9
+     - 85
+     - 2.661
+     - 3.146
+     - 6.618
+     -
+     -
+   * - tt
+     - 0.9
+     - 85
+     - 2.575
+     - 3.061
+     - 6.434
+     -
+     -
+   * - ss
+     - 1.1
+     - 85
+     - 2.191
+     - 2.564
+     - 5.231
+     -
+     -
+   * - ff
+     - 0.9
+     - 85
+     - 2.074
+     - 2.434
+     - 5.104
+     - 5.199
+     - 1.83%
+   * - ff
+     - 0.9
+     - 0
+     - 1.774
+     - 2.155
+     - 4.645
+     - 4.777
+     - 2.75%
+   * - ss
+     - 1.32
+     - 85
+     - 1.634
+     - 1.880
+     - 3.750
+     - 3.833
+     - 2.19%
+   * - ss
+     - 1.32
+     - 0
+     - 1.319
+     - 1.551
+     - 3.160
+     - 3.233
+     - 2.27%
+   * - ff
+     - 1.32
+     - 85
+     - 1.272
+     - 1.441
+     - 2.880
+     - 2.916
+     - 1.25%
+   * - ff
+     - 1.32
+     - 0
+     - 1.024
+     - 1.184
+     - 2.422
+     - 2.476
+     - 2.17%
+
+The rest of the sweep lies between these (``build/model_access``). The access time is longest at ss,
+0.9 V, 85 C (8.28 ns on the model, 8.51 ns on the transistors), where the model's split, 3.94 ns, comes within
+0.06 ns of the 4.0 ns line that ``model_split_time`` holds at the five corners. The model stays within 2.75% of
+the transistors at all eight crossings. Its CLK to Q is at most 16.78 ns at 50 MHz over the whole range.
+
+Cell margins and Vmin
+---------------------
+
+``make model-cell`` (``sram16x16/cellmodel.py``) runs the N-curve bench on the extracted bit cell without
+mismatch at every corner, from 0.5 to 1.35 V in 50 mV steps, and shifts each device's mismatch parameters in
+turn: the threshold by a 5 mV source in series with its gate, and the current factor, W and L by the kit's
+instance parameters. The kit's matching coefficients (``sg13g2_moslv_mismatch.lib``) give each parameter's
+sigma, and mu/sigma is I_crit / sqrt(sum (dI/dp_i sigma_p_i)^2), on the thresholds alone (model vt) or on all
+four parameters (model all). Vmin is the supply at which the worse of read and write reaches 5. A corner takes
+about 13 CPU-minutes. ``make model-vmin`` checks both models with 50-sample runs of the N-curve bench at each
+model's Vmin and at 0.7, 0.8, 0.9, 1.1 and 1.32 V (``build/model/vmin/check.md``). Every figure is on the
+extracted bit cell, with the same netlist and seeds as CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Vmin, model vt (V)
+     - Vmin, model all (V)
+     - mu/sigma at model all's Vmin, read / write, 50 samples
+     - Vmin, 50 samples (V)
+   * - tt, 25 C
+     - 0.684
+     - 0.696
+     - 5.50 / 4.45
+     - 0.727
+   * - ss, 0 C
+     - 0.775
+     - 0.783
+     - 5.92 / 4.47
+     - 0.812
+   * - ff, 85 C
+     - 0.562
+     - 0.575
+     - 4.85 / 4.45
+     - 0.609
+   * - sf, 85 C
+     - 0.673
+     - 0.679
+     - 4.64 / 4.89
+     - 0.696
+   * - fs, 0 C
+     - 0.676
+     - 0.689
+     - 6.22 / 4.39
+     - 0.723
+
+The 50-sample Vmin is interpolated between the supplies run. Model all lies within 0 to 14% of the samples
+and is optimistic on write by 8 to 14% at 0.9 V and below, so its Vmin is 17 to 34 mV low. Model vt is 9 to 19%
+optimistic at 0.9 V. Runs of 300 samples at 0.9 V (``signoff sim signoff/sram16x16.toml ncurve --corner tt
+--at vdd=0.9 --samples 300``, and ss) gave read 11.38 and write 8.44 at tt (model vt 11.40 and 10.02) and read
+9.81 and write 6.75 at ss (9.74 and 7.82): the read figure is first order in the thresholds and the write
+figure is not. On the extracted cell the 50-sample mu/sigma at 0.9 V is 8.65 (read) and 6.75 (write) at ss,
+and 6.28 and 4.77 at 0.8 V, below the schematic's figures in the Bit-cell margins table above.
+
+.. list-table:: N-curve mu/sigma, extracted bit cell, 50 samples (``make model-ncurve-supply``)
+   :header-rows: 1
+
+   * - Corner
+     - 0.9 V, read / write
+     - 0.8 V, read / write
+   * - tt
+     - 10.25 / 8.39
+     - 7.75 / 6.29
+   * - ss
+     - 8.65 / 6.75
+     - 6.28 / 4.77
+   * - ff
+     - 10.96 / 10.76
+     - 9.31 / 8.51
+   * - sf
+     - 9.96 / 8.76
+     - 7.41 / 6.79
+   * - fs
+     - 11.05 / 8.67
+     - 8.62 / 6.44
+
+Trimmed offset yield
+--------------------
+
+``make model-yield MODEL_TRIM_VALUES=RUN/spec/values.csv`` (``sram16x16/offsetmodel.py``) draws 10,000 dies of
+16 columns at each corner of a trim run. The raw sigma is the root mean square of the run's
+``trim.offset_raw_mv``, and each column's offset at a code is the step table of ``make sense-steps`` plus its
+own draw. The production procedure trims every die with 0.17 mV rms of read noise (the largest ``sa_noise``
+figure), and a die with a column above 4 mV, or whose trim stops, counts as failing. At the plan's raw sigma
+of 6.5 mV (``python3 -m sram16x16.offsetmodel --sigma 6.5``) no die failed at tt, ss, ff or sf, with residuals
+of at most 3.94 mV (ss). At fs 0.99% of dies failed (61 trims stopped and 38 dies above 4 mV, at most
+4.24 mV), because of the irregular far steps at fs (Trim step and range above).
+
+Pin timing
+----------
+
+``make pin-timing`` (``sram16x16/pintiming.py``) runs four command benches at ss and ff, each at 0.9 and
+1.32 V (``signoff sim signoff/sram16x16.toml pin_ctrl --corner ss,ff --at vdd=0.9,1.32``, and the same for
+``pin_data``, ``pin_output`` and ``pin_capacitance``, the last also at tt, 1.2 V) and writes
+``build/pintiming/table.md``. bitcell, sa and trim are extracted, ctrl is the kit's standard cells as
+transistors, and the rest is schematic. The whole target took about 35 minutes at two runs at a time.
+
+Setup and hold are found by bisection to 10 ps between the midpoints of the source edges. Every input is
+driven through 1 kOhm and the clock through 500 Ohm, with 150 ps edges. A register of ctrl passes when its
+output is within 10% of the right rail 1 ns after CLK rises (the decode delay's lower limit) and stays there,
+so the setup times include any slowing of the clock-to-output time up to that limit. ctrl drives the input
+capacitance of timing and both predecoders, measured at the same corner. The column's data latch passes when
+it holds the new D; whether the cell is then written is not judged. Four columns share one timing block and
+ctrl, each with its selected cell and 15 cell loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (ns)
+     - ss, 0.9 V
+     - ss, 1.32 V
+     - ff, 0.9 V
+     - ff, 1.32 V
+   * - A setup, worst bit, rise / fall
+     - 0.575 / 0.493
+     - 0.159 / 0.142
+     - 0.265 / 0.200
+     - 0.118 / 0.095
+   * - A hold, rise / fall
+     - -0.432 / -0.257
+     - -0.134 / -0.098
+     - -0.216 / -0.139
+     - -0.098 / -0.063
+   * - CE setup, read, rise / fall
+     - 0.927 / 0.687
+     - 0.288 / 0.212
+     - 0.435 / 0.306
+     - 0.206 / 0.148
+   * - CE setup, write, rise / fall
+     - 0.546 / 0.482
+     - 0.154 / 0.142
+     - 0.253 / 0.195
+     - 0.118 / 0.089
+   * - CE hold
+     - -0.268
+     - -0.104
+     - -0.139
+     - -0.063
+   * - WE setup, rise / fall
+     - 0.581 / 0.821
+     - 0.177 / 0.253
+     - 0.265 / 0.376
+     - 0.118 / 0.177
+   * - WE hold, rise / fall
+     - -0.362 / -0.280
+     - -0.139 / -0.110
+     - -0.204 / -0.151
+     - -0.093 / -0.069
+   * - TSPLIT setup, rise / fall
+     - 0.552 / 0.487
+     - 0.154 / 0.142
+     - 0.253 / 0.212
+     - 0.118 / 0.101
+   * - TSPLIT hold, rise / fall
+     - -0.163 / -0.268
+     - -0.063 / -0.104
+     - -0.093 / -0.139
+     - -0.040 / -0.063
+   * - RST_N recovery / removal
+     - 0.593 / -0.368
+     - 0.183 / -0.116
+     - 0.282 / -0.175
+     - 0.136 / -0.087
+   * - RST_N falling before the clearing edge, setup / hold
+     - 0.523 / -0.286
+     - 0.165 / -0.122
+     - 0.224 / -0.163
+     - 0.118 / -0.087
+   * - D setup, rise / fall
+     - -0.695 / -0.992
+     - -0.281 / -0.359
+     - -0.430 / -0.500
+     - -0.227 / -0.250
+   * - D hold, rise / fall
+     - 0.711 / 1.008
+     - 0.289 / 0.367
+     - 0.438 / 0.508
+     - 0.234 / 0.258
+   * - CLK rise to DCK rise
+     - 1.127
+     - 0.422
+     - 0.580
+     - 0.312
+
+D is taken late because DCK follows ctrl's registered WR (``DCK = WR & (CLK | WLT)`` in ``xschem/timing.sch``),
+so its setup time is negative and its hold time is up to 1.01 ns, which the review's V5 asks to bring to 0.3 ns.
+
+The input capacitance is the charge through each pin's source over a rising and a falling step, divided by
+VDD, the larger of the two, with RST_N high and CE low; D is taken with its latch open.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin (fF)
+     - ss, 0.9 V
+     - ss, 1.32 V
+     - ff, 0.9 V
+     - ff, 1.32 V
+     - tt, 1.2 V
+   * - CLK / RST_N
+     - 30.4 / 71.1
+     - 32.3 / 78.3
+     - 33.8 / 88.1
+     - 35.6 / 93.4
+     - 33.4 / 80.5
+   * - CE / WE / TSPLIT
+     - 4.33 / 4.22 / 3.84
+     - 4.54 / 4.50 / 3.98
+     - 4.73 / 4.66 / 4.13
+     - 4.88 / 4.87 / 4.22
+     - 4.67 / 4.63 / 4.08
+   * - A (largest bit, A2) / D
+     - 2.77 / 2.66
+     - 2.92 / 2.78
+     - 3.03 / 2.87
+     - 3.15 / 2.95
+     - 3.00 / 2.83
+   * - TRIM bit 3 / 2 / 1 / 0
+     - 1.80 / 1.08 / 0.80 / 0.65
+     - 1.75 / 1.06 / 0.79 / 0.64
+     - 1.85 / 1.11 / 0.81 / 0.66
+     - 1.80 / 1.08 / 0.80 / 0.65
+     - 1.79 / 1.08 / 0.80 / 0.65
+
+Q drives the kit's sg13g2_inv_1 and 10, 30 or 100 fF, in two split reads with 100 mV between VPRE_T and
+VPRE_C (``pin_output``, timing and three columns). Edges are 10 to 90%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (ns), 10 / 30 / 100 fF
+     - ss, 0.9 V
+     - ss, 1.32 V
+     - ff, 0.9 V
+     - ff, 1.32 V
+   * - SAE to Q rise
+     - 2.94 / 3.11 / 3.69
+     - 1.18 / 1.25 / 1.47
+     - 1.88 / 1.96 / 2.25
+     - 1.04 / 1.09 / 1.24
+   * - Q rise time
+     - 0.28 / 0.59 / 1.72
+     - 0.11 / 0.24 / 0.70
+     - 0.16 / 0.32 / 0.91
+     - 0.10 / 0.18 / 0.51
+   * - SAE to Q fall
+     - 4.33 / 4.62 / 5.38
+     - 1.71 / 1.82 / 2.11
+     - 2.81 / 3.01 / 3.46
+     - 1.53 / 1.63 / 1.87
+   * - Q fall time
+     - 0.64 / 0.98 / 2.16
+     - 0.26 / 0.39 / 0.81
+     - 0.47 / 0.68 / 1.34
+     - 0.26 / 0.37 / 0.72
+
+A 0 reaches Q more slowly than a 1, because the output latch's LAT_N rises only through its 0.15/0.5 um
+keeper; at ss, 0.9 V, Q falls after SAE has ended (review V2, listed in ``signoff/pending``). Not run: sf and fs,
+mismatch, other temperatures, and a comparison of the ctrl figures with and without their 20 ps step cap.
+
+Clock limits
+------------
+
+``make clock-phases`` (``scripts/clock_phases.py``) bisects the shortest high and the shortest low phase of CLK
+at ss, 0.9 V, 0 C, with the other phase at 10 ns. Each run is a readwrite variant typed out by
+``scripts/gen_benches.py phases`` and run as ``signoff sim signoff/sram16x16.toml readwrite -D
+readwrite_deck=build/clocklimits/phases/readwrite_hH_lL.sp --corner ss`` on the whole macro, bitcell, sa and
+trim extracted, reltol = 1e-4 and a largest step of 2 ns. A run took 5.5 to 7.2 CPU-minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - High (ns)
+     - Low (ns)
+     - Errors
+     - Write margin (ns)
+     - SAE margin (ns)
+     - Q margin (ns)
+     - Bitline history (mV)
+   * - 10
+     - 10
+     - 0
+     - 7.77
+     - 2.05
+     - 2.69
+     - 0.043
+   * - 4
+     - 10
+     - 0
+     - 1.77
+     - 2.05
+     - 2.68
+     - 0.043
+   * - 3.25
+     - 10
+     - 0
+     - 0.98
+     - 2.06
+     - 2.70
+     - 0.041
+   * - 3.00
+     - 10
+     - 96
+     -
+     - 2.07
+     -
+     - 0.036
+   * - 10
+     - 9
+     - 0
+     - 7.75
+     - 1.05
+     - 1.68
+     - 2.99
+   * - 10
+     - 8
+     - 0
+     - 7.76
+     - 0.05
+     - 0.68
+     - 93.8
+   * - 10
+     - 7.5
+     - 0
+     - 7.77
+     - -0.45
+     - 0.18
+     - 359.5
+   * - 10
+     - 7.25
+     - 48
+     - 7.76
+     - -0.67
+     - -0.07
+     - 516.4
+   * - 10
+     - 6
+     - 56
+     -
+     - -1.61
+     -
+     - 872.7
+
+The write margin is the time from the written cell's flip to the fall of its word line. The SAE and Q
+margins are counted to the next rise and to the Q check 0.5 ns before it. The write time stayed at 3.91 to
+3.93 ns in every run that wrote. At a 3.00 ns high phase the word line reaches only 0.47 to 0.51 V before it
+falls, and no write lands. As the low phase shrinks, SAE first ends after the next rise, so the next read
+starts on bitlines that are not equalized (94 mV apart at 8 ns), Q misses its check below 7.5 ns, and at 6 ns
+precharge and the writes fail too. Only ss at 0 C was bisected.
+
+``make slow-clock`` writes and reads back two words at a 1 us clock at ff, 1.32 V, 85 C (``scripts/gen_benches.py
+clocklimits``, extracted cells, reltol = 1e-4, a largest step of 2 ns): 0 errors of 96 bits, 4,546 timepoints,
+6.9 CPU-minutes. Every saved node stayed within 0.7 mV of a rail and moved less than 0.4 mV within a 500 ns
+phase: the bitlines, Q0 and Q1, the output and data latches, the sense amplifier's outputs, the trim nodes, the
+timing block's nodes and a cell that is never accessed. The disabled sense amplifier's TAIL settles from 1.34 to
+1.24 V within about 200 ns and then holds, and its HEAD sits at 0.26 V; both are reset by every SAE pulse.
+
+``make power-50mhz`` runs the power bench at tt, 1.2 V, drawn cells extracted: 100.5 uA at 20 MHz
+(``benches/power.sp``) and 250.9 uA at 50 MHz (a 20 ns variant run under the readwrite bench), every bit read
+back right. Both are about 5.0 pC a cycle.
 
 CI
 --

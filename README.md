@@ -42,8 +42,9 @@ Each figure names the run that made it; `doc/runs.rst` has the details.
 | Write time, CLK rise to both storage nodes past VDD/2, drawn cells extracted | 4.5 ns | 3.05 ns tt, 0.9 V; 4.21 ns at ss, 0.9 V, 85 C, the slowest crossing | `make readwrite`; `signoff sim signoff/sram16x16.toml readwrite --corner ss --at temp=85` |
 | Read SNM (`rsnm`), 0.9 V, extracted cell | at least 70 mV | 156.7 mV (ff) worst | `signoff run signoff/bitcell.toml` |
 | Write trip (`write_trip`), 0.9 V, extracted cell | at least 120 mV | 528.3 mV (ff) worst | `signoff run signoff/bitcell.toml` |
-| N-curve mu/sigma, 0.9 V, 50 samples | at least 5 | read 9.90, write 7.48 (ss) worst | `make margins` |
-| N-curve mu/sigma, 0.8 V (stretch) | at least 5 | read 7.25, write 5.43 (ss) worst | `make margins` |
+| N-curve mu/sigma, 0.9 V, 50 samples | at least 5 | read 8.65, write 6.75 (ss) worst on the extracted cell; read 9.90, write 7.48 (ss) on the schematic | CI (`signoff sim signoff/sram16x16.toml ncurve --corner ss --samples 50`); `make margins` for the schematic |
+| N-curve mu/sigma, 0.8 V (stretch) | at least 5 | **write 4.77 (ss) on the extracted cell, unmet** (read 6.28); read 7.25, write 5.43 (ss) on the schematic | CI; `make margins` for the schematic |
+| Bit-cell Vmin (both N-curve mu/sigma at least 5), extracted cell, 50 samples | | 0.812 V at ss, 0 C worst; the model predicts 0.783 V | `make model-vmin` |
 | Standby current, ff, 1.32 V, 85 C, extracted cells | 1 uA | 0.643 uA | `signoff sim signoff/sram16x16.toml standby` |
 | Supply current, tt, 1.2 V, 20 MHz (`supply_current`), drawn cells extracted | 30 uA | **100.5 uA, unmet** (pending; 75.9 uA on the schematic; best 32.3 uA with a sense path that loses the trimmed offset; `doc/failures.rst`) | `signoff sim signoff/sram16x16.toml power --corner tt` |
 | Sense amplifier offset after trim (`sa_offset_trimmed`), on the tester's path, extracted sa and trim | 4 mV | at most 3.02 mV on 40 samples at each corner (raw offset up to 24.1 mV, split ratio at least 0.955) | CI (`make test`, doc/runs.rst) |
@@ -51,7 +52,12 @@ Each figure names the run that made it; `doc/runs.rst` has the details.
 | Trim step spread and largest gap between codes, extracted sa and trim (the plan's budget) | 1.6 times, 8 mV | 1.40 times; **8.44 mV at ss, over budget** (code 0 to 1, +54 mV from the middle; 7.19 mV or less within +/-20 mV) | `make sense-steps` |
 | Drawn cells: DRC errors, LVS | 0, match | 0, match for bitcell (3.01 x 2.77 um), sa (3.84 x 64.42 um) and trim (7.50 x 49.24 um) | `signoff run signoff/bitcell.toml` (and sa, trim) |
 | LU.b and wide-metal spaces, own measure (bit cell as the 16 x 16 array, sa, trim) | 0 | 0, 0 | `signoff sim signoff/sram16x16.toml layout_rules` |
-| Read access time against the Python model | 15% | not built yet (pending) | |
+| Read access time, the Python model against the transistors (`model_access_time`) | 15% | at most 2.6% at every corner (access 2.92 ns ff to 8.01 ns ss on the transistors); at most 2.75% at the eight crossings | CI (`signoff sim signoff/sram16x16.toml model`); `make model-access` |
+| The model's bitline split time after CLK rise (`model_split_time`, project row) | 4.0 ns | 3.62 ns (ss) | CI |
+| CLK to Q at 50 MHz, transistors | | 12.19 (ff) to 16.79 ns (ss) | CI (`model` bench) |
+| Shortest CLK high and low phase, ss, 0.9 V, 0 C, whole macro | | 3.25 ns and 7.5 ns | `make clock-phases` |
+| Setup and hold of D against CLK (ss and ff, 0.9 and 1.32 V) | | setup -0.23 ns, hold 1.01 ns (DCK follows the registered WR) | `make pin-timing` |
+| Supply current at 50 MHz, tt, 1.2 V, drawn cells extracted | | 250.9 uA | `make power-50mhz` |
 | Control logic: self-checking bench, unknown bits after reset | 0, 0 | 0, 0 | `signoff sim signoff/sram16x16.toml logic` |
 | ctrl through the flow: route violations, worst slack | 0; at least 0 | 0; setup 15.35 ns, hold 3.93 ns (slow library) | `signoff sim signoff/sram16x16.toml flow` |
 
@@ -88,14 +94,14 @@ Each installs what it needs first (`make setup`: the Python packages of `require
 | `spice/` | The levels above them: column, the wire-load estimates, and array, rowdec and the top cell, which `scripts/gen_netlists.py` types out |
 | `rtl/` | ctrl in SystemVerilog and a behavioural model of the macro's pins |
 | `benches/` | ngspice benches; readwrite, march, power, standby and reset are typed out by `scripts/gen_benches.py` |
-| `sram16x16/` | Python product code: the production trim procedure, its ngspice tester, the margin measurements |
+| `sram16x16/` | Python product code: the production trim procedure, its ngspice tester, the margin measurements, the model (`model.py`) and its benches |
 | `tests/` | pytest tests, the logic benches, planted faults |
 | `signoff/` | The sign-off configurations (the macro, and one for each drawn cell), the locked limits and the pending list |
 | `doc/` | Datasheet, design review, design failures, recorded runs |
 
 ## Documents
 
-- `doc/datasheet.rst`: pins, cycle, operating conditions and figures.
+- `doc/datasheet.rst`: what you need to integrate the macro: pins, cycle, timing, supply current, trimming, area, views and figures.
 - `doc/design_review.rst`: the review of the plan, each case with its fix and test.
 - `doc/failures.rst`: design failures met, with cause and fix.
 - `doc/runs.rst`: runs outside CI (off-current sweep, trim steps, 300-sample N-curves, crossings) and their results.
