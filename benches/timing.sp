@@ -71,11 +71,7 @@ xqload qload Q LOADS 0 sg13g2_inv_1
 cq Q 0 10f
 
 * the 15 other columns on the column nets
-cpre PRE_N 0 {15 * c_pre_column + c_column_net}
-ceq EQ_N 0 {15 * c_eq_column + c_column_net}
-cwde WDE 0 {15 * c_wde_column + c_column_net}
-csae SAE 0 {15 * c_sae_column + c_column_net}
-cdck DCK 0 {15 * c_dck_column + c_column_net}
+xothers PRE_N EQ_N WDE SAE DCK column_loads columns=15
 
 .save v(CLK) v(WLEN) v(WL) v(PRE_N) v(EQ_N) v(SAE) v(DCK) v(SUPPLY) v(xcol.out) v(xcol.outb)
 .save v(xcell0.q) v(xcell0.qb)

@@ -23,3 +23,19 @@
 .param c_wlb_cell = {c_wlb_lo + (c_wlb_hi - c_wlb_lo) * supply_pos}
 .param c_wlen_row = {c_wlen_lo + (c_wlen_hi - c_wlen_lo) * supply_pos}
 .param c_bl_cell = {c_bl_lo + (c_bl_hi - c_bl_lo) * supply_pos}
+
+* Other columns on the column nets, with the column wire
+.subckt column_loads PRE_N EQ_N WDE SAE DCK columns=15
+cpre PRE_N 0 {columns * c_pre_column + c_column_net}
+ceq EQ_N 0 {columns * c_eq_column + c_column_net}
+cwde WDE 0 {columns * c_wde_column + c_column_net}
+csae SAE 0 {columns * c_sae_column + c_column_net}
+cdck DCK 0 {columns * c_dck_column + c_column_net}
+.ends
+
+* Q load: sg13g2_inv_1 as its devices, and 10 fF
+.subckt q_load Q VDD
+xloadp qload Q VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+xloadn qload Q 0 0 sg13_lv_nmos w=0.74u l=0.13u
+cq Q 0 10f
+.ends

@@ -52,17 +52,9 @@ cbl bl 0 {{16 * c_bl_cell + c_bitline}}
 cblb blb 0 {{16 * c_bl_cell + c_bitline}}
 
 * other 15 columns and 16 rows as their measured loads, with the column wire
-cpre pre_n 0 {{15 * c_pre_column + c_column_net}}
-ceq eq_n 0 {{15 * c_eq_column + c_column_net}}
-cwde wde 0 {{15 * c_wde_column + c_column_net}}
-csae sae 0 {{15 * c_sae_column + c_column_net}}
-cdck dck 0 {{15 * c_dck_column + c_column_net}}
+xothers pre_n eq_n wde sae dck column_loads columns=15
 cwlen wlen 0 {{16 * c_wlen_row + c_row_net}}
-
-* Q load as sg13g2_inv_1 and 10 fF
-xloadp qload q vdd vdd sg13_lv_pmos w=1.12u l=0.13u
-xloadn qload q 0 0 sg13_lv_nmos w=0.74u l=0.13u
-cq q 0 10f
+xqload q vdd q_load
 .save v(q) v(sae) v(bl) v(blb) v(rail_t) v(rail_c) v({tail})
 * Off devices with no current leave the first Newton solve singular now and then. Start the
 * operating point with gmin stepping, which converges at every read.

@@ -82,17 +82,9 @@ xcellR1 BLR BLBR WL1 WLB1 SUPPLY 0 bitcell
 cbl BLR 0 {{c_bitline}}
 cblb BLBR 0 {{c_bitline}}
 
-* the 15 other columns on the column nets
-cpre PRE_N 0 {{15 * c_pre_column + c_column_net}}
-ceq EQ_N 0 {{15 * c_eq_column + c_column_net}}
-cwde WDE 0 {{15 * c_wde_column + c_column_net}}
-csae SAE 0 {{15 * c_sae_column + c_column_net}}
-cdck DCK 0 {{15 * c_dck_column + c_column_net}}
-
-* Q load as sg13g2_inv_1 and 10 fF
-xloadp qload Q LOADS LOADS sg13_lv_pmos w=1.12u l=0.13u
-xloadn qload Q 0 0 sg13_lv_nmos w=0.74u l=0.13u
-cq Q 0 10f
+* the 15 other columns on the column nets, and Q's load
+xothers PRE_N EQ_N WDE SAE DCK column_loads columns=15
+xqload Q LOADS q_load
 
 .save v(CLK) v(WLEN) v(WL1) v(SAE) v(Q) v(SUPPLY)
 .tran 0.1n 44n 0 20p

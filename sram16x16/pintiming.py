@@ -390,11 +390,7 @@ def next_stage_loads(setup):
         lines.append(f"r{net} {net}_s {net} 1k")
     lines += [
         "xtiming clk rd wr ts pre_n eq_n wlen wde sae dck SUPPLY 0 timing",
-        "cpre pre_n 0 {16 * c_pre_column + c_column_net}",
-        "ceq eq_n 0 {16 * c_eq_column + c_column_net}",
-        "cwde wde 0 {16 * c_wde_column + c_column_net}",
-        "csae sae 0 {16 * c_sae_column + c_column_net}",
-        "cdck dck 0 {16 * c_dck_column + c_column_net}",
+        "xothers pre_n eq_n wde sae dck column_loads columns=16",
         "cwlen wlen 0 {16 * c_wlen_row + c_row_net}",
         "xhigh ra3 ra2 ph3 ph2 ph1 ph0 SUPPLY 0 predec",
         "xlow ra1 ra0 pl3 pl2 pl1 pl0 SUPPLY 0 predec",
@@ -508,11 +504,7 @@ def run_data(setup):
                                    (f"xcol{column}.xwdrv.dl", not captured)]
     lines += [
         "* the other 12 columns on the column nets",
-        "cpre PRE_N 0 {12 * c_pre_column + c_column_net}",
-        "ceq EQ_N 0 {12 * c_eq_column + c_column_net}",
-        "cwde WDE 0 {12 * c_wde_column + c_column_net}",
-        "csae SAE 0 {12 * c_sae_column + c_column_net}",
-        "cdck DCK 0 {12 * c_dck_column + c_column_net}",
+        "xothers PRE_N EQ_N WDE SAE DCK column_loads columns=12",
     ]
     params = {search.name: search.middle for search in searches}
     saved = ["DCK", "WR"] + [node for name in columns for node, _ in checks[name]]
@@ -561,11 +553,7 @@ def run_capacitance(setup):
         "* every block that a pin reaches, the others held by their own source",
         "xctrl clk rst_n ce we tsplit a3 a2 a1 a0 ra3 ra2 ra1 ra0 rd wr ts SUPPLY 0 ctrl",
         "xtiming clk rd wr ts pre_n eq_n wlen wde sae dck SUPPLY 0 timing",
-        "cpre pre_n 0 {16 * c_pre_column + c_column_net}",
-        "ceq eq_n 0 {16 * c_eq_column + c_column_net}",
-        "cwde wde 0 {16 * c_wde_column + c_column_net}",
-        "csae sae 0 {16 * c_sae_column + c_column_net}",
-        "cdck dck 0 {16 * c_dck_column + c_column_net}",
+        "xothers pre_n eq_n wde sae dck column_loads columns=16",
         "cwlen wlen 0 {16 * c_wlen_row + c_row_net}",
         "xhigh ra3 ra2 ph3 ph2 ph1 ph0 SUPPLY 0 predec",
         "xlow ra1 ra0 pl3 pl2 pl1 pl0 SUPPLY 0 predec",
@@ -654,11 +642,7 @@ def run_output(setup):
         ]
     others = 16 - len(Q_LOADS_FF)
     lines += [
-        f"cpre pre_n 0 {{{others} * c_pre_column + c_column_net}}",
-        f"ceq eq_n 0 {{{others} * c_eq_column + c_column_net}}",
-        f"cwde wde 0 {{{others} * c_wde_column + c_column_net}}",
-        f"csae sae 0 {{{others} * c_sae_column + c_column_net}}",
-        f"cdck dck 0 {{{others} * c_dck_column + c_column_net}}",
+        f"xothers pre_n eq_n wde sae dck column_loads columns={others}",
     ]
     saved = ["sae"] + [f"q{index}" for index in range(len(Q_LOADS_FF))]
     bench = Bench(setup["folder"], "output", lines, {}, saved)
