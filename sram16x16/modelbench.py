@@ -9,7 +9,7 @@ from pathlib import Path
 
 from sram16x16.model import ReadPath, ReadSide, error_pct
 from sram16x16.spicesession import SimulationError, figures, run_batch
-from sram16x16.trimbench import SetupError, signoff_environment
+from sram16x16.trimbench import bench_setup
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
@@ -349,10 +349,8 @@ def main(argv=None):
     parser.add_argument("--blocks-only", action="store_true",
                         help="the block runs and the model alone, for sweeps too long for the whole macro")
     arguments = parser.parse_args(argv)
-    try:
-        setup = signoff_environment(os.environ)
-    except SetupError as error:
-        print(f"model bench: {error}", file=sys.stderr, flush=True)
+    setup = bench_setup("model")
+    if setup is None:
         return 2
     start = time.time()
     progress(f"corner {setup['corner']} at {setup['vdd']} V, {os.environ.get('SIGNOFF_TEMP', '?')} C")

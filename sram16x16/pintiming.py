@@ -7,7 +7,7 @@ import sys
 import time
 
 from sram16x16.spicesession import ROOT, Session, SimulationError, write_spiceinit
-from sram16x16.trimbench import SetupError, signoff_environment
+from sram16x16.trimbench import SetupError, bench_setup
 
 KIT_CELLS = "{pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 EDGE_NS = 0.15
@@ -781,10 +781,8 @@ def main(argv=None):
     parser.add_argument("bench", choices=sorted(MEASURES))
     arguments = parser.parse_args(argv)
 
-    try:
-        setup = signoff_environment(os.environ)
-    except SetupError as error:
-        print(f"pintiming: {error}", file=sys.stderr, flush=True)
+    setup = bench_setup("pin timing")
+    if setup is None:
         return 2
     progress(f"{arguments.bench} at corner {setup['corner']}, {setup['vdd']} V")
     start = time.time()

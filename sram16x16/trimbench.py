@@ -49,6 +49,15 @@ def signoff_environment(environment):
     }
 
 
+def bench_setup(name):
+    """signoff's settings, or None after a clear message when the bench runs outside signoff."""
+    try:
+        return signoff_environment(os.environ)
+    except SetupError as error:
+        print(f"{name} bench: {error}", file=sys.stderr, flush=True)
+        return None
+
+
 class CachedTester:
     """Tester that keeps each read, so the offset searches reuse the trim reads."""
 
@@ -115,10 +124,8 @@ def run_bench(name, description, measure, argv=None):
     parser = argparse.ArgumentParser(description=description)
     parser.parse_args(argv)
 
-    try:
-        setup = signoff_environment(os.environ)
-    except SetupError as error:
-        print(f"{name} bench: {error}", file=sys.stderr, flush=True)
+    setup = bench_setup(name)
+    if setup is None:
         return 2
     start = time.time()
     print(f"{name}: corner {setup['corner']} sample {setup['seed']} at {setup['vdd']} V", flush=True)
