@@ -109,10 +109,11 @@ Cycle
 
 The decode delay covers the registers' clock-to-output time and the predecoder, so no other word line
 glitches. In a split read precharge stays on, so the forced split of VPRE_T and VPRE_C reaches the sense
-amplifier whole, and SAE ends when the delayed clock falls, as precharge would turn on in a read. Precharge waits for the word line in every kind of cycle, and the column data latch stays closed until
-the word line and the write drivers are off, so D may change at any time after its hold time. Because DCK
-follows ctrl's registered WR, D must be held for up to about 1 ns after CLK rises (Pin timing below). ctrl holds the
-decoded operation (RD, WR, TS) and the address in seven flip-flops.
+amplifier whole, and SAE ends when the delayed clock falls, as precharge would turn on in a read. Precharge
+waits for the word line in every kind of cycle, and the column data latch stays closed until the word line and
+the write drivers are off, so D may change at any time after its hold time. Because DCK follows ctrl's
+registered WR, D must be held for up to about 1 ns after CLK rises (Pin timing below). ctrl holds the decoded
+operation (RD, WR, TS) and the address in seven flip-flops.
 
 Timing
 ------
@@ -186,10 +187,10 @@ Clock
 
 At ss, 0.9 V, 0 C, with the other phase at 10 ns, the macro writes and reads back correctly with a CLK high
 phase down to 3.25 ns and a low phase down to 7.5 ns (``make clock-phases``, whole macro). The low phase is set
-by the SAE pulse, which ends about 8 ns after CLK falls at that corner. Below 9 ns the bitlines start the next
-read more than 10 mV apart (94 mV at 8 ns), so keep the low phase at 9 ns or more. Other corners and
-temperatures have not been bisected; use the 50 MHz cycle of 10 ns high and 10 ns low, at which every figure
-in this datasheet was taken.
+by the SAE pulse, which ends about 8 ns after CLK falls at that corner. With a shorter low phase the bitlines
+start the next read further apart (3 mV at 9 ns, 94 mV at 8 ns), so keep the low phase at 9 ns or more. Other
+corners and temperatures have not been bisected. Use the 50 MHz cycle of 10 ns high and 10 ns low, at which
+the figures of this datasheet were taken unless they name another clock.
 
 No node floats long enough to set a lowest clock frequency. At a 1 us clock at ff, 1.32 V, 85 C, where leakage
 is largest, every bit read back right, and no bitline, latch, output or timing node moved more than 0.4 mV
@@ -354,7 +355,9 @@ The tester's sequence is:
 The procedure reads every code at zero split, then the codes next to each change at +/-4 mV, votes three reads
 where a read comes out backwards, and ranks the candidates on a falling split of eight levels, so that read
 noise neither stops a good die nor picks a worse code. On the extracted sa and trim it left at most 3.02 mV on
-40 samples at each corner (CI, ``sa_offset_trimmed``). A code found at 1.2 V and 25 C leaves up to 6.08 mV at
+40 samples at each corner (CI, ``sa_offset_trimmed``). Over 10,000 model dies a corner with CI's raw offset
+spread, it leaves every column of every die within 4 mV at tt, ff and sf, fails one die in 10,000 at ss, and
+fails 1.03% of the dies at fs, whose far trim steps are uneven (``make model-yield``). A code found at 1.2 V and 25 C leaves up to 6.08 mV at
 ff, 1.32 V, 85 C, over the 4 mV limit, on 5 of 20 samples (CI, ``trim_fixed_code``, unmet), because the trim's
 kick scales with VDD while the offset does not.
 
@@ -633,6 +636,12 @@ as = ad = W x 0.34 um and ps = pd = 2 (W + 0.34 um), ``sg13g2_moslv_mod.lib``).
 .. figure:: img/butterfly.png
 
    Read butterfly of the bit cell at every corner, 0.9 V, WL = VDD and WLB = 0 (schematic, ``make margins``).
+
+.. figure:: img/offset_histogram.png
+
+   Untrimmed and trimmed offset magnitude of 10,000 model dies at each corner (raw sigma from CI's trim samples,
+   step tables of the extracted sa and trim from ``make sense-steps``), with CI's 40 transistor samples a corner
+   drawn as ticks (``make model-yield``).
 
 .. figure:: img/trim_steps.png
 

@@ -1044,9 +1044,9 @@ the second read. ``signoff sim signoff/sram16x16.toml model --corner tt,ss,ff,sf
      - 438, 134
      - 431, 127
 
-The model is a little fast everywhere because it starts the cell's current at the word line's 50% point, while
-the split is far from linear only in its first tens of picoseconds. The split itself is a small share of the
-access time: the decode delay and SAE to Q set most of it, and reading a 0 is the slower side at every corner
+The model is a little fast at every corner, probably because it counts the cell's current from the word line's
+50% point, where at 0.9 V the access device has only just reached its threshold. The split itself is a small
+share of the access time: the decode delay and SAE to Q set most of it, and reading a 0 is the slower side at every corner
 because of the output latch's keeper (review V2).
 
 The planted fault ``tests/faults/narrow_wordline_driver.patch`` draws the row's word-line driver at the row
@@ -1254,6 +1254,54 @@ figure), and a die with a column above 4 mV, or whose trim stops, counts as fail
 of 6.5 mV (``python3 -m sram16x16.offsetmodel --sigma 6.5``) no die failed at tt, ss, ff or sf, with residuals
 of at most 3.94 mV (ss). At fs 0.99% of dies failed (61 trims stopped and 38 dies above 4 mV, at most
 4.24 mV), because of the irregular far steps at fs (Trim step and range above).
+
+On the last CI run's trim samples (``make model-yield MODEL_TRIM_VALUES=build/ci_run/values.csv``, the
+run's ``spec/values.csv`` copied, with the step tables of ``make sense-steps`` run again on the same commit):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Raw sigma from 40 samples (mV)
+     - Dies stopped
+     - Dies above 4 mV
+     - Dies failing
+     - Largest residual (mV)
+   * - tt
+     - 6.74
+     - 0
+     - 0
+     - 0%
+     - 3.55
+   * - ss
+     - 7.22
+     - 0
+     - 1
+     - 0.01%
+     - 4.08
+   * - ff
+     - 8.63
+     - 0
+     - 0
+     - 0%
+     - 3.78
+   * - sf
+     - 5.99
+     - 0
+     - 0
+     - 0%
+     - 2.86
+   * - fs
+     - 6.02
+     - 39
+     - 64
+     - 1.03%
+     - 4.33
+
+The raw sigma is above the plan's 6.5 mV at tt, ss and ff. The transistor samples left at most 3.02 mV at every
+corner, but over 10,000 model dies one die at ss and 1.03% of the dies at fs fail the 4 mV limit, the fs dies
+where their offset falls on the uneven far steps. The histogram of raw and trimmed offsets is
+``doc/img/offset_histogram.png``.
 
 Pin timing
 ----------
@@ -1531,18 +1579,100 @@ back right. Both are about 5.0 pC a cycle.
 CI
 --
 
-The last CI run (``.ci/run`` on a clean clone with an empty HOME, 8 cores, commit d572b44, bitcell, sa and trim
-extracted) took 63 minutes and ended SIGNOFF PASS for bitcell, sa and trim and SIGNOFF OPEN for sram16x16, where
-only rows on the pending list failed. March X ran 16,081 to 16,933 timepoints with 0 errors at all ten points,
-26 to 30 minutes each with seven other runs beside it; the ten runs took two rounds of the 8 cores, and the
-trim bench's 200 samples (about 45 s each) and the project's rows filled the rest, so CI missed its aim of
-60 minutes. ``sa_offset_trimmed`` was at most 3.02 mV on 40 samples at each corner (ss sample 38), with raw
-offsets up to 24.1 mV and a split ratio of at least 0.955. ``readwrite`` wrote in 3.05 ns at tt, 0.9 V, the
-bitline history in March X was at most 0.117 mV (tt, 1.32 V), standby drew 0.643 uA, the sense amplifier and
-trim added at most 8.45 fF to a bitline, and every timing row was met (decode delay at least 1.16 ns, decision
-0.57 ns ahead of precharge, SAE ending at most 8.01 ns after CLK fall). ``trim_fixed_code`` held the code within
-4 mV on 15 of 20 samples and reached 6.08 mV at ff (1.32 V, 85 C), 5.80 mV at ss (0.9 V, 85 C), 5.48 mV at ss
-and fs and 4.11 mV at ss; ``supply_current`` gave 100.5 uA. Both are listed in ``signoff/pending``, as is
-``model_access_time``. The run before it (commit 440c86c, SAE stage widened) took 65 minutes and failed 4 of
-200 trim samples (``doc/failures.rst``, Split reads undecided after the SAE stage was widened). The write stretch row at 0.8 V
-missed (sigma over mean 0.2096 at ss, a mu/sigma of 4.77) and gates nothing.
+The last CI run (``.ci/run`` on a clean clone with an empty HOME, 8 cores, commit 06fd624, bitcell, sa and trim
+extracted) took 71 minutes and 536 CPU-minutes (user and system time of the whole run under ``/usr/bin/time``).
+It ended SIGNOFF PASS for bitcell, sa and trim and SIGNOFF OPEN for sram16x16, where only the pending rows
+``supply_current`` (100.5 uA) and ``trim_fixed_code`` (6.08 mV at ff sample 2, 5 of 20 samples above 4 mV)
+failed. Both faults of sram16x16 were caught, the narrow word-line driver by ``model_split_time``.
+
+- March X ran 16,081 to 16,933 timepoints with 0 errors at all ten points, 27.5 to 31.8 minutes each, and
+  its bitline history was at most 0.117 mV (tt, 1.32 V).
+- ``model_access_time`` was 1.25 to 2.59% (sf) and ``model_split_time`` at most 3.62 ns (ss), the figures of
+  Read access time and the model above.
+- ``sa_offset_trimmed`` was at most 3.02 mV on 40 samples at each corner (ss sample 38), with raw offsets up
+  to 24.1 mV and a split ratio of at least 0.955.
+- ``readwrite`` wrote in 3.05 ns at tt, 0.9 V; standby drew 0.643 uA; the sense amplifier and trim added at
+  most 8.45 fF to a bitline; every timing row was met (decode delay at least 1.16 ns, SAE ending at most
+  8.01 ns after CLK fall).
+- On the extracted bit cell the N-curve mu/sigma at 0.9 V was at least 8.65 (read) and 6.75 (write), both at
+  ss. The write stretch row at 0.8 V missed (sigma over mean 0.2096 at ss, a mu/sigma of 4.77) and gates
+  nothing.
+
+``python3 scripts/ci_cpu.py build/signoff/sram16x16/spec`` on the run gives the minutes of each bench's runs,
+from the first file that a run wrote to its last. With one ngspice thread a run and no more runs than cores,
+they are its CPU-minutes. The plan's column is its CI table (review T5).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU-minutes
+     - Longest run (minutes)
+     - Plan (CPU-minutes)
+   * - march
+     - 10
+     - 296.8
+     - 31.8
+     - 100
+   * - trim
+     - 200
+     - 135.8
+     - 0.9
+     - 40
+   * - trim_fixed
+     - 20
+     - 22.9
+     - 1.3
+     - 10
+   * - reset
+     - 3
+     - 19.5
+     - 7.0
+     - not in the table
+   * - timing
+     - 10
+     - 11.9
+     - 1.3
+     - part of 15
+   * - model
+     - 5
+     - 11.8
+     - 2.5
+     - part of 21
+   * - power
+     - 1
+     - 10.6
+     - 10.6
+     - part of 21
+   * - readwrite
+     - 1
+     - 7.5
+     - 7.5
+     - part of 21
+   * - ncurve
+     - 500
+     - 5.6
+     - under 0.1
+     - 17
+   * - flow, standby, bitload, butterfly, write_trip, logic, layout_rules
+     - 19
+     - 1.4
+     - 0.9
+     - part of 15, and 10 for logic and flow
+   * - All benches of sram16x16
+     - 769
+     - 523.8
+     -
+     - 222 with the rest
+
+The other 12 CPU-minutes are the build, the unit tests, the drawn cells' checks and the faults (the model fault
+reruns the model bench at five corners, 268 s of wall time with the logic fault). The ten March runs take two
+rounds of the 8 cores (14:52 to 15:21 and 15:21 to 15:51 of the run), about 59 minutes, and the trim bench's
+200 samples then held six cores until 15:49, so the timing, reset, trim_fixed and model runs ended at 15:58.
+The second cut's CI took 63 minutes with March runs of 26 to 30 minutes. This one missed that figure by
+8 minutes: its March runs were 1 to 2 minutes longer each, and the model bench and its fault are new. It is
+2.2 times the aim of 240 CPU-minutes, and a machine with 2 cores would need about 270 minutes. The levers are
+those of review T5: fewer March timepoints where nothing moves and fewer reads a trim sample. A row on the
+model's block runs alone (bench ``model_blocks``) in place of the whole model bench would take about 3.5
+minutes of wall time off the fault.

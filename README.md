@@ -48,6 +48,7 @@ Each figure names the run that made it; `doc/runs.rst` has the details.
 | Standby current, ff, 1.32 V, 85 C, extracted cells | 1 uA | 0.643 uA | `signoff sim signoff/sram16x16.toml standby` |
 | Supply current, tt, 1.2 V, 20 MHz (`supply_current`), drawn cells extracted | 30 uA | **100.5 uA, unmet** (pending; 75.9 uA on the schematic; best 32.3 uA with a sense path that loses the trimmed offset; `doc/failures.rst`) | `signoff sim signoff/sram16x16.toml power --corner tt` |
 | Sense amplifier offset after trim (`sa_offset_trimmed`), on the tester's path, extracted sa and trim | 4 mV | at most 3.02 mV on 40 samples at each corner (raw offset up to 24.1 mV, split ratio at least 0.955) | CI (`make test`, doc/runs.rst) |
+| Dies within the 4 mV offset limit after trim, 10,000 model dies a corner (raw sigma from CI's trim samples, extracted sa and trim steps) | | 100% at tt, ff and sf; 99.99% at ss; **98.97% at fs**, where the far trim steps are uneven | `make model-yield` |
 | Sense amplifier input-referred noise (`.noise` estimate, `benches/sa_noise.sp`) | | 0.12 to 0.17 mV rms (ss and ff, 0.9 and 1.32 V) | `signoff sim signoff/sram16x16.toml sa_noise` |
 | Trim step spread and largest gap between codes, extracted sa and trim (the plan's budget) | 1.6 times, 8 mV | 1.40 times; **8.44 mV at ss, over budget** (code 0 to 1, +54 mV from the middle; 7.19 mV or less within +/-20 mV) | `make sense-steps` |
 | Drawn cells: DRC errors, LVS | 0, match | 0, match for bitcell (3.01 x 2.77 um), sa (3.84 x 64.42 um) and trim (7.50 x 49.24 um) | `signoff run signoff/bitcell.toml` (and sa, trim) |
@@ -71,7 +72,7 @@ Write and read back four words (a checkerboard, then its inverse) at 0.9 V, typi
 make readwrite
 ```
 
-Build everything from source, run the unit tests and the whole sign-off (the command that CI runs); 63 minutes on 8 cores in the last CI run, over the 60 minutes aimed at (doc/runs.rst):
+Build everything from source, run the unit tests and the whole sign-off (the command that CI runs). The last CI run took 71 minutes and 536 CPU-minutes on 8 cores, over the aim of 30 minutes and 240 CPU-minutes; the ten March X runs take 297 of those CPU-minutes (doc/runs.rst, CI):
 
 ```
 make test
@@ -104,4 +105,4 @@ Each installs what it needs first (`make setup`: the Python packages of `require
 - `doc/datasheet.rst`: what you need to integrate the macro: pins, cycle, timing, supply current, trimming, area, views and figures.
 - `doc/design_review.rst`: the review of the plan, each case with its fix and test.
 - `doc/failures.rst`: design failures met, with cause and fix.
-- `doc/runs.rst`: runs outside CI (off-current sweep, trim steps, 300-sample N-curves, crossings) and their results.
+- `doc/runs.rst`: runs outside CI (off-current sweep, trim steps, 300-sample N-curves, crossings, the model's long records, pin timing, clock limits) and their results, and CI's record with its CPU by bench.
