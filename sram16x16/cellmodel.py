@@ -253,7 +253,7 @@ def block_run(corner_name, folder, supplies=SUPPLIES, netlist=None):
           f"{corner['process']} at {corner['temp']} C", flush=True)
     environment = dict(os.environ, SPICE_USERINIT_DIR=folder)
     result = subprocess.run(["ngspice", "-b", "ncurve_model.sp"], cwd=folder, env=environment,
-                            capture_output=True, text=True, timeout=1800)
+                            capture_output=True, text=True)
     with open(os.path.join(folder, "ncurve_model.log"), "w") as handle:
         handle.write(result.stdout + result.stderr)
     lines = (result.stdout + result.stderr).splitlines()
