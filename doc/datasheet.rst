@@ -362,8 +362,8 @@ ff, 1.32 V, 85 C, over the 4 mV limit, on 5 of 20 samples (CI, ``trim_fixed_code
 kick scales with VDD while the offset does not.
 
 The default code, for a part that is not trimmed, is 8 on every column (TRIM[4c+3] high and the other three
-low), as in every whole-macro bench. Its offset is then its raw offset plus half a step, up to 24.1 mV on CI's
-200 samples. In a read at 50 MHz the word line stays on for the
+low), as in every whole-macro bench. Its offset is then its raw offset (up to 24.1 mV on CI's 200 samples)
+plus or minus half a step. In a read at 50 MHz the word line stays on for the
 whole high phase and the cell pulls the read bitline most of the way to ground before SAE fires, so an offset of
 that size leaves a wide margin there, but no whole-macro run with mismatch has been made. The trim matters
 where the split at SAE is small: at short high phases, and in the split reads themselves.
