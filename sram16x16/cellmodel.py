@@ -7,7 +7,6 @@ import io
 import math
 import os
 import re
-import subprocess
 import sys
 import tomllib
 
@@ -16,7 +15,7 @@ import numpy as np
 from sram16x16 import margins
 from sram16x16.model import ModelError, crossing, mu_over_sigma, pelgrom
 from sram16x16.post_margins import load_columns
-from sram16x16.spicesession import failure, leaf_netlist, write_spiceinit
+from sram16x16.spicesession import SimulationError, failure, leaf_netlist, run_batch
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LIMITS = os.path.join(ROOT, "signoff", "sram16x16.limits.toml")
@@ -243,23 +242,18 @@ def block_run(corner_name, folder, supplies=SUPPLIES, netlist=None):
     cell_path = os.path.join(folder, "bitcell_shifted.spice")
     with open(cell_path, "w") as handle:
         handle.write(shifted_cell(netlist, cell_devices))
-    deck = os.path.join(folder, "ncurve_model.sp")
-    with open(deck, "w") as handle:
-        handle.write(model_deck(corner, cell_path, supplies, cell_devices))
-    write_spiceinit(folder)
 
     # One ngspice run for every supply and shift
     print(f"cell model {corner_name}: {len(supplies)} supplies, {len(cell_devices)} devices, {len(PARAMETERS)} parameters, "
           f"{corner['process']} at {corner['temp']} C", flush=True)
-    environment = dict(os.environ, SPICE_USERINIT_DIR=folder)
-    result = subprocess.run(["ngspice", "-b", "ncurve_model.sp"], cwd=folder, env=environment,
-                            capture_output=True, text=True)
-    with open(os.path.join(folder, "ncurve_model.log"), "w") as handle:
-        handle.write(result.stdout + result.stderr)
-    lines = (result.stdout + result.stderr).splitlines()
+    try:
+        log = run_batch(folder, "ncurve_model", model_deck(corner, cell_path, supplies, cell_devices))
+    except SimulationError as error:
+        raise ModelError(f"ngspice failed at {corner_name}: {error}") from None
+    lines = log.splitlines()
     reported = failure(lines)
-    if result.returncode != 0 or reported:
-        raise ModelError(f"ngspice failed at {corner_name}: {reported or f'exit status {result.returncode}'}")
+    if reported:
+        raise ModelError(f"ngspice failed at {corner_name}: {reported}")
     if sum(line.startswith("supply ") for line in lines) != len(supplies):
         raise ModelError(f"ngspice stopped before the last supply at {corner_name}")
 
