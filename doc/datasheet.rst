@@ -320,7 +320,7 @@ Supply current and Vmin
      - 250.9 uA
      -
      - ``make power-50mhz``, drawn cells extracted
-   * - Standby, word lines off, bitlines precharged, ff, 1.32 V, 85 C
+   * - Standby of the array alone (256 cells), word lines off, bitlines precharged, ff, 1.32 V, 85 C
      - 0.643 uA
      - 1 uA
      - CI (``signoff sim signoff/sram16x16.toml standby``), extracted bit cell
@@ -330,7 +330,8 @@ Supply current and Vmin
      - ``make model-vmin``, extracted bit cell
 
 Both currents are about 5.0 pC a cycle, so the current follows the clock rate. The macro enters standby after
-one idle cycle (CE low at a rising edge) whatever the clock does afterwards.
+one idle cycle (CE low at a rising edge) whatever the clock does afterwards. The standby figure is the array's
+alone: the periphery's leakage is not included, and the whole macro's standby current has not been measured.
 
 Trimming on the tester
 ----------------------
@@ -355,11 +356,17 @@ The tester's sequence is:
 The procedure reads every code at zero split, then the codes next to each change at +/-4 mV, votes three reads
 where a read comes out backwards, and ranks the candidates on a falling split of eight levels, so that read
 noise neither stops a good die nor picks a worse code. On the extracted sa and trim it left at most 3.02 mV on
-40 samples at each corner (CI, ``sa_offset_trimmed``). Over 10,000 model dies a corner with CI's raw offset
-spread, it leaves every column of every die within 4 mV at tt, ff and sf, fails one die in 10,000 at ss, and
-fails 1.03% of the dies at fs, whose far trim steps are uneven (``make model-yield``). A code found at 1.2 V and 25 C leaves up to 6.08 mV at
-ff, 1.32 V, 85 C, over the 4 mV limit, on 5 of 20 samples (CI, ``trim_fixed_code``, unmet), because the trim's
-kick scales with VDD while the offset does not.
+40 samples at each corner on split reads, with the code found at that corner's own supply and temperature (CI,
+``sa_offset_trimmed``). In a normal read the bitlines float when SAE rises, the trim's steps are larger than on a
+split read, and the codes found on split reads fail the 4 mV limit (``review_v3`` in ``signoff/pending``). With
+the split reads' trim steps and CI's raw offset spread, over 10,000 model dies a corner the procedure leaves
+every column of every die within 4 mV at tt, ff and sf, fails one die in 10,000 at ss, and fails 1.03% of the
+dies at fs, whose far trim steps are uneven (``make model-yield``).
+
+A code found at 1.2 V and 25 C fails the 4 mV limit when held at other supplies and temperatures
+(``trim_fixed_code``, unmet), because the trim's kick scales with VDD while the offset does not. It is worst at
+ss, 0.9 V, 0 C, where many columns miss. The 6.08 mV at ff, 1.32 V, 85 C of CI's 4 samples a corner is not a
+bound.
 
 The default code, for a part that is not trimmed, is 8 on every column (TRIM[4c+3] high and the other three
 low), as in every whole-macro bench. Its offset is then its raw offset (up to 24.1 mV on CI's 200 samples)
@@ -589,7 +596,8 @@ as = ad = W x 0.34 um and ps = pd = 2 (W + 0.34 um), ``sg13g2_moslv_mod.lib``).
      - 3.25 ns and 7.5 ns (9 ns for a bitline history under 10 mV)
      -
      - ``make clock-phases``
-   * - Standby current, ff, 1.32 V, 85 C (extracted bit cell)
+   * - Standby current of the array alone (256 cells; periphery not included), ff, 1.32 V, 85 C (extracted bit
+       cell)
      - 0.643 uA
      - 1 uA
      - ``signoff sim signoff/sram16x16.toml standby``
@@ -598,8 +606,9 @@ as = ad = W x 0.34 um and ps = pd = 2 (W + 0.34 um), ``sg13g2_moslv_mod.lib``).
      - 30 uA
      - CI (``signoff sim signoff/sram16x16.toml power --corner tt``)
    * - Sense amplifier offset after trim (extracted sa and trim, tester's path)
-     - at most 3.02 mV, 40 samples at each corner; at most 2.98 mV, 4 samples at each of eight crossings of
-       ss and ff with 0.9 and 1.32 V, 0 and 85 C
+     - split reads, code found at each corner: at most 3.02 mV, 40 samples at each corner; at most 2.98 mV,
+       4 samples at each of eight crossings of ss and ff with 0.9 and 1.32 V, 0 and 85 C; fails in a normal
+       read (pending, ``review_v3``)
      - 4 mV
      - CI (``make test``); ``signoff sim signoff/sram16x16.toml trim`` at the crossings
    * - Trim LSB (extracted sa and trim)

@@ -205,8 +205,9 @@ waveforms, and parts of it were run again apart from the project. Its findings a
      - fails dies in use if it drifts
      - The ``trim_fixed`` bench finds each sample's code at 1.2 V and 25 C with the production procedure and
        holds it at 0.9 and 1.32 V and at 0 and 85 C.
-     - Row ``trim_fixed_code`` at every process corner, 4 samples each; ``make trim-fixed`` with 10. Unmet:
-       6.08 mV at ff, 1.32 V, 85 C in CI (extracted sa and trim), listed in ``signoff/pending``.
+     - Row ``trim_fixed_code`` at every process corner, 4 samples each; ``make trim-fixed`` with 10. Unmet,
+       worst at ss, 0.9 V, 0 C; CI's 4 samples a corner give 6.08 mV at ff, 1.32 V, 85 C (extracted sa and
+       trim), not a bound; listed in ``signoff/pending``.
    * - S8
      - ``make readwrite`` gave no plain verdict and no waveform, the trim's command-line entries accepted
        anything, and the documents named a make target that did not exist.
@@ -324,7 +325,8 @@ case stands in ``signoff/pending`` under its number.
      - The split read floats its bitlines at the forced split and fires SAE from the read's own gates. Not
        built yet.
      - A bench that holds the code found on the split read against a normal read of a small split, 40 samples
-       at ss and ff (not built yet, ``review_v3``; ``trim_far_codes_ss`` is one case of it).
+       at ss and ff (not built yet, ``review_v3``; ``trim_far_codes_ss`` is one case of it). A code found on
+       split reads fails the 4 mV limit in a normal read, where the bitlines float at SAE rise.
    * - V4
      - The drawn sa (3.84 x 64.42 um) and trim (7.50 x 49.24 um) take 616 um2 a column, 2.5 column pitches,
        so the 16 columns can't be placed under the array, and the wire loads still assume the 3.01 um pitch.

@@ -38,17 +38,17 @@ Each figure names the run that made it; `doc/runs.rst` has the details.
 | Write and read back, 4 words at 50 MHz, 0.9 V (`readwrite_typical`) | 0 errors | 0 at tt and at the four crossings of ss and ff with 0.9 and 1.32 V, 0 and 85 C, drawn cells extracted | `make readwrite`; `signoff sim signoff/sram16x16.toml readwrite --corner C --at vdd=V --at temp=T` |
 | March X, 16 words at 50 MHz (`march_x`), drawn cells extracted | 0 errors, every corner, 0.9 and 1.32 V | 0 errors at all five corners, 0.9 and 1.32 V | CI (`make test`) |
 | Reset during a write and a read, unaddressed words read back (`reset_during_access`) | 0 errors | 0 at tt, ss and ff | CI (`make test`) |
-| One trim code held over 0.9 to 1.32 V and 0 to 85 C (`trim_fixed_code`, project row), extracted sa and trim | 4 mV | **6.08 mV (ff), unmet**; 5 of 20 samples above 4 mV (pending) | CI (`make test`) |
+| One trim code held over 0.9 to 1.32 V and 0 to 85 C (`trim_fixed_code`, project row), extracted sa and trim | 4 mV | **unmet**: a code found at 1.2 V and 25 C fails the 4 mV limit when held at other supplies and temperatures, worst at ss, 0.9 V, 0 C, where many columns miss; 6.08 mV (ff) is the figure of CI's 4 samples a corner, not a bound (pending) | CI (`make test`) |
 | Write time, CLK rise to both storage nodes past VDD/2, drawn cells extracted | 4.5 ns | 3.05 ns tt, 0.9 V; 4.21 ns at ss, 0.9 V, 85 C, the slowest crossing | `make readwrite`; `signoff sim signoff/sram16x16.toml readwrite --corner ss --at temp=85` |
 | Read SNM (`rsnm`), 0.9 V, extracted cell | at least 70 mV | 156.7 mV (ff) worst | `signoff run signoff/bitcell.toml` |
 | Write trip (`write_trip`), 0.9 V, extracted cell | at least 120 mV | 528.3 mV (ff) worst | `signoff run signoff/bitcell.toml` |
 | N-curve mu/sigma, 0.9 V, 50 samples | at least 5 | read 8.65, write 6.75 (ss) worst on the extracted cell; read 9.90, write 7.48 (ss) on the schematic | CI (`signoff sim signoff/sram16x16.toml ncurve --corner ss --samples 50`); `make margins` for the schematic |
 | N-curve mu/sigma, 0.8 V (stretch) | at least 5 | **write 4.77 (ss) on the extracted cell, unmet** (read 6.28); read 7.25, write 5.43 (ss) on the schematic | CI; `make margins` for the schematic |
 | Bit-cell Vmin (both N-curve mu/sigma at least 5), extracted cell, 50 samples | | 0.812 V at ss, 0 C worst; the model predicts 0.783 V | `make model-vmin` |
-| Standby current, ff, 1.32 V, 85 C, extracted cells | 1 uA | 0.643 uA | `signoff sim signoff/sram16x16.toml standby` |
+| Standby of the array alone (256 cells), word lines off, bitlines precharged, ff, 1.32 V, 85 C, extracted cells | 1 uA | 0.643 uA; the periphery's leakage is not included, and the whole macro's standby current has not been measured | `signoff sim signoff/sram16x16.toml standby` |
 | Supply current, tt, 1.2 V, 20 MHz (`supply_current`), drawn cells extracted | 30 uA | **100.5 uA, unmet** (pending; 75.9 uA on the schematic; best 32.3 uA with a sense path that loses the trimmed offset; `doc/failures.rst`) | `signoff sim signoff/sram16x16.toml power --corner tt` |
-| Sense amplifier offset after trim (`sa_offset_trimmed`), on the tester's path, extracted sa and trim | 4 mV | at most 3.02 mV on 40 samples at each corner (raw offset up to 24.1 mV, split ratio at least 0.955) | CI (`make test`, doc/runs.rst) |
-| Dies within the 4 mV offset limit after trim, 10,000 model dies a corner (raw sigma from CI's trim samples, extracted sa and trim steps) | | 100% at tt, ff and sf; 99.99% at ss; **98.97% at fs**, where the far trim steps are uneven | `make model-yield` |
+| Sense amplifier offset after trim (`sa_offset_trimmed`), on the tester's path, extracted sa and trim | 4 mV | at most 3.02 mV on 40 samples at each corner (raw offset up to 24.1 mV, split ratio at least 0.955); split reads, code found at each corner; fails in a normal read (pending, `review_v3`) | CI (`make test`, doc/runs.rst) |
+| Dies within the 4 mV offset limit after trim, 10,000 model dies a corner (raw sigma from CI's trim samples, extracted sa and trim steps of split reads) | | 100% at tt, ff and sf; 99.99% at ss; **98.97% at fs**, where the far trim steps are uneven | `make model-yield` |
 | Sense amplifier input-referred noise (`.noise` estimate, `benches/sa_noise.sp`) | | 0.12 to 0.17 mV rms (ss and ff, 0.9 and 1.32 V) | `signoff sim signoff/sram16x16.toml sa_noise` |
 | Trim step spread and largest gap between codes, extracted sa and trim (the plan's budget) | 1.6 times, 8 mV | 1.40 times; **8.44 mV at ss, over budget** (code 0 to 1, +54 mV from the middle; 7.19 mV or less within +/-20 mV) | `make sense-steps` |
 | Drawn cells: DRC errors, LVS | 0, match | 0, match for bitcell (3.01 x 2.77 um), sa (3.84 x 64.42 um) and trim (7.50 x 49.24 um) | `signoff run signoff/bitcell.toml` (and sa, trim) |
